@@ -1,0 +1,47 @@
+rhiba duty cycle: power-down release, 100 mV step 3 us later, error 400 ns after the step
+.include $ROOT/spice/rhiba.spice
+.include $ROOT/benches/fixture.spice
+.param start=0
+.csparam supply={vdd}
+
+vsupply vdd 0 {vdd}
+vin src 0 dc 0.85 pwl(0 0.75 3.1u 0.75 3.102u 0.85)
+vpd pdsrc 0 dc 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+xcode c3 c2 c1 c0 0 rhiba_code
+xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
+xload out vdd 0 rhiba_load
+.ic v(out)={start*vdd}
+
+.control
+option reltol=1e-5
+save v(out) v(inp)
+
+* final value: live operating point with pd low and the input at 0.85 V
+op
+let final = v(out)
+let live = abs(final - v(inp))*1e6
+set final = "$&final"
+set live = "$&live"
+
+foreach begin 0 1
+  alterparam start=$begin
+  reset
+  tran 0.5n 3.6u 0 1n
+  meas tran vat find v(out) at=3.5u
+  meas tran inend find v(inp) at=3.6u
+  meas tran outend find v(out) at=3.6u
+  let error = abs(vat - $final)*1e6
+  let miss = abs(outend - inend)*1e3
+  if miss > 10
+    let error = miss*1e3
+  end
+  if $live > 10000
+    let error = $live
+  end
+  echo "out starts at $begin x vdd"
+  echo "error_uv = $&error"
+  echo "end_mv = $&miss"
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+* bench fixture: pin drive, trim code, reference load
+
+.param code=8
+.param sampling=0
+
+* 1 kohm source impedance on every input pin
+.subckt rhiba_pins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 vss
+xrin src inp vss rppd w=1u l=3.58u b=0
+xrpd pdsrc pd vss rppd w=1u l=3.58u b=0
+xr3 c3 trim3 vss rppd w=1u l=3.58u b=0
+xr2 c2 trim2 vss rppd w=1u l=3.58u b=0
+xr1 c1 trim1 vss rppd w=1u l=3.58u b=0
+xr0 c0 trim0 vss rppd w=1u l=3.58u b=0
+.ends rhiba_pins
+
+* static trim code from the parameter code
+.subckt rhiba_code c3 c2 c1 c0 vss
+vc3 c3 vss {vdd*(floor(code/8)-2*floor(code/16))}
+vc2 c2 vss {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 c1 vss {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 c0 vss {vdd*(code-2*floor(code/2))}
+.ends rhiba_code
+
+* sampling switch
+.subckt rhiba_tg a b on off vdd vss
+xn a on b vss sg13_lv_nmos w=10u l=0.13u ng=2
+xp a off b vdd sg13_lv_pmos w=20u l=0.13u ng=4
+.ends rhiba_tg
+
+* 10 pF reference node plus 2 pF sampling capacitor behind the switch
+* the areas follow the corner's cap_carea so that the load is 10 pF and 2 pF at every corner
+* while the macro's own cap_cmim follows the corner
+.subckt rhiba_load out vdd vss
+xcl out vss cap_cmim w={sqrt(10p/cap_carea)*1u} l={sqrt(10p/cap_carea)*1u}
+vson on vss {sampling*vdd}
+vsoff off vss {(1-sampling)*vdd}
+xtg out sample on off vdd vss rhiba_tg
+xcs sample vss cap_cmim w={sqrt(2p/cap_carea)*1u} l={sqrt(2p/cap_carea)*1u}
+.ends rhiba_load

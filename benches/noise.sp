@@ -1,0 +1,20 @@
+rhiba input-referred noise at 100 kHz, estimated from .noise in unity gain
+.include $ROOT/spice/rhiba.spice
+.include $ROOT/benches/fixture.spice
+
+vsupply vdd 0 {vdd}
+vin src 0 dc 0.8 ac 1
+vpd pdsrc 0 dc 0
+xcode c3 c2 c1 c0 0 rhiba_code
+xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
+xload out vdd 0 rhiba_load
+
+.control
+op
+noise v(out) vin lin 1 100k 100k
+setplot noise1
+let density = inoise_spectrum*1e9
+echo "noise_nv = $&density"
+.endc
+.end

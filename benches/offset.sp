@@ -1,0 +1,18 @@
+rhiba input offset in unity gain at 0.8 V
+.include $ROOT/spice/rhiba.spice
+.include $ROOT/benches/fixture.spice
+
+vsupply vdd 0 {vdd}
+vin src 0 dc 0.8
+vpd pdsrc 0 dc 0
+xcode c3 c2 c1 c0 0 rhiba_code
+xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
+xload out vdd 0 rhiba_load
+
+.control
+op
+let offset = (v(out) - v(inp))*1e3
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,45 @@
+rhiba start-up: supply ramp with pd low, time from the end of the ramp to the output within 1 mV of its final value
+.include $ROOT/spice/rhiba.spice
+.include $ROOT/benches/fixture.spice
+
+* the operating point sees the full supply, the transient starts from 0 V
+vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vin src 0 dc 0.8
+vpd pdsrc 0 dc 0
+xcode c3 c2 c1 c0 0 rhiba_code
+xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
+xload out vdd 0 rhiba_load
+
+.control
+option reltol=1e-5
+save v(out) v(inp)
+
+* final value: live operating point at full supply
+op
+let final = v(out)
+let live = abs(final - v(inp))*1e6
+set final = "$&final"
+set live = "$&live"
+
+tran 1n 5u 0 2n
+let outside = time * (abs(v(out) - $final) gt 1e-3)
+let ready = (vecmax(outside) - 1u)*1e6
+if ready < 0
+  let ready = 0
+end
+meas tran inend find v(inp) at=5u
+meas tran outend find v(out) at=5u
+let miss = abs(outend - inend)*1e3
+if miss > 10
+  echo "output ends $&miss mV from the input"
+  let ready = 4
+end
+if $live > 10000
+  echo "operating point is not live"
+  let ready = 4
+end
+echo "ready_us = $&ready"
+echo "end_mv = $&miss"
+.endc
+.end

@@ -1,0 +1,52 @@
+rhiba wake-up: time from power-down release to the output within 1 mV of its final value
+.include $ROOT/spice/rhiba.spice
+.include $ROOT/benches/fixture.spice
+.param start=0
+
+vsupply vdd 0 {vdd}
+vin src 0 dc 0.8
+vpd pdsrc 0 dc 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+xcode c3 c2 c1 c0 0 rhiba_code
+xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
+xload out vdd 0 rhiba_load
+.ic v(out)={start*vdd}
+
+.control
+option reltol=1e-5
+save v(out) v(inp)
+
+* final value: live operating point with pd low
+op
+let final = v(out)
+let live = abs(final - v(inp))*1e6
+set final = "$&final"
+set live = "$&live"
+
+* the last sample outside the 1 mV band marks the wake-up time
+foreach begin 0 1
+  alterparam start=$begin
+  reset
+  tran 0.5n 4.1u 0 1n
+  let outside = time * (abs(v(out) - $final) gt 1e-3)
+  let wake = (vecmax(outside) - 100n)*1e6
+  if wake < 0
+    let wake = 0
+  end
+  meas tran inend find v(inp) at=4.1u
+  meas tran outend find v(out) at=4.1u
+  let miss = abs(outend - inend)*1e3
+  if miss > 10
+    echo "output ends $&miss mV from the input"
+    let wake = 4
+  end
+  if $live > 10000
+    echo "operating point is not live"
+    let wake = 4
+  end
+  echo "out starts at $begin x vdd"
+  echo "wake_us = $&wake"
+  echo "end_mv = $&miss"
+end
+.endc
+.end

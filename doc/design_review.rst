@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of rhiba was reviewed by reading before any circuit was simulated, and a second reading
+added two cases (D1 and D2). Each finding below names the case that fails, how bad it is, the fix
+taken and the run that shows it. The last column says whether that run exists in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Run exists
+   * - R1
+     - An NMOS sampling switch with its gate at vdd has 0.23 to 0.45 V of gate drive at 0.75 to
+       0.85 V, below threshold at slow, so every 12 pF case ran with the 2 pF cut off.
+     - breaks pm, settle, wake, cycle at 12 pF
+     - Transmission gate (sg13_lv_nmos and sg13_lv_pmos) driven from the parameter sampling.
+     - loop bench prints ron_ohm at every corner
+     - yes
+   * - R2
+     - In power-down at fast the long NMOS leak tens of nA per square at zero gate drive, and
+       with out near vss M6 sees the whole supply; about 200 to 320 nA in all.
+     - breaks pd
+     - Minimum-length NMOS feet gated by pd_b under M5, M7 and each bias leg, with matching feet
+       in the diode legs; nbias to vss, PMOS gate lines and stage1 to vdd; out floats.
+     - pd row at fast, pd_na from an operating point in power-down
+     - yes
+   * - R3
+     - The floating output can sit anywhere at release; a bench that starts from vss only
+       misses the case where leakage has pulled it to vdd.
+     - risks wake, cycle
+     - wake and cycle run from out at vss and at vdd and print both figures.
+     - wake and cycle rows, two figures each
+     - yes
+   * - R4
+     - Rz switches on stage1 (0.53 to 0.55 V at slow and cold) are under threshold for both
+       halves of a transmission gate.
+     - risks pm, loses Rz tracking
+     - Branch reordered stage1, Cc, comp, Rz, out; PMOS switches at 0.75 to 0.85 V, their share at
+       most 5% of Rz at slow and counted in Rz.
+     - pm row at slow; Rz at codes 0, 8 and 15 at each corner
+     - pm row yes; Rz sweep in doc/notes only
+   * - R5
+     - A start-up that keeps injecting 0.4 uA into a 4 uA reference moves itest by about 20% and
+       leaves code 0 unable to reach nominal at fast.
+     - risks trim at fast
+     - Injector cut off by a short device driven to a rail, under 20 nA into the core at ff, 85 C.
+     - trim row at fast; injector current after start at fast
+     - trim row yes; injector probe recorded in doc/notes
+   * - R6
+     - A trim row that reads itest at the code chosen from that same reading is within half a
+       step by construction, however far off the real bias is.
+     - row that cannot fail
+     - error_pct is the reference current at the chosen code, from a second rhiba_trim held at
+       v(xdut.degen); test copy of 20 um2 or more.
+     - trim and trim_mismatch rows; test copy_off (reference 10% above the copy gives
+       error_pct of 10%)
+     - yes
+   * - R7
+     - A long pair at slow with vcm = 0.85 V leaves about 2 Ut across the pair, so the gain falls
+       to about 51 dB.
+     - breaks gain
+     - VGS1 held at 0.42 to 0.60 V at slow; moderate pair length, long M3/M4.
+     - gain row at slow, vcm = 0.85 V
+     - yes
+   * - R8
+     - A model pole taken from the loop-gain crossover is 13 to 55% slow.
+     - breaks model
+     - Pole from the closed-loop small-signal response.
+     - model row at every corner
+     - no, the model is not built
+   * - R9
+     - Default reltol of 1e-3 allows about 850 uV of node error against a 100 uV band.
+     - risks settle, cycle, wake, model
+     - reltol 1e-5 and 1 ns maximum step in the settle, cycle and wake decks.
+     - one run at reltol 1e-6 outside CI
+     - no
+   * - R10
+     - I goes as 1/R^2 with R linear in the code, so steps grow towards the top code and ff with
+       worst-case rppd needs nearly the top code.
+     - risks trim
+     - Range and step set from the string's base ratio; a residual above 5% is a failed part.
+     - crossing runs at 27 C
+     - no
+   * - D1
+     - A buffer whose bias never starts keeps its output still, so a final value taken from the
+       end of its own transient makes wake_us, ready_us and error_uv pass.
+     - a dead part passes wake, startup and cycle
+     - The final value is the output of a separately solved live operating point at the same
+       input, and each of these benches (and the supply transient) also prints end_mv, the
+       distance of the output from the input at the end of the run, held under 10 mV by rows of
+       the project's own.
+     - rows wake_live, startup_live, cycle_live, supply_live
+     - yes
+   * - D2
+     - The bench's load is cap_cmim, so at fast it shrinks by 10% along with Cc and the ratio
+       CL/Cc never reaches its 12 pF value; the phase margin reads about 3 degrees high.
+     - pm measured optimistic at fast
+     - The bench's load capacitors take their area from the corner's cap_carea, so they measure
+       10 pF and 2 pF at every corner while Cc follows the corner.
+     - loop bench prints load_error_pct; row load of the project's own
+     - yes
