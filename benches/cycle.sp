@@ -7,14 +7,13 @@ rhiba duty cycle: power-down release, 100 mV step 3 us later, error 400 ns after
 vsupply vdd 0 {vdd}
 vin src 0 dc 0.85 pwl(0 0.75 3.1u 0.75 3.102u 0.85)
 vpd pdsrc 0 dc 0 pwl(0 {vdd} 100n {vdd} 102n 0)
-xcode c3 c2 c1 c0 0 rhiba_code
+xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
 .ic v(out)={start*vdd}
 
 .control
-option reltol=1e-5
 save v(out) v(inp)
 
 * final value: live operating point with pd low and the input at 0.85 V
@@ -24,6 +23,8 @@ let live = abs(final - v(inp))*1e6
 set final = "$&final"
 set live = "$&live"
 
+* tight tolerance for the 100 uV band, set after the operating point, which converges poorly with it
+option reltol=1e-5
 foreach begin 0 1
   alterparam start=$begin
   reset

@@ -13,12 +13,12 @@ xr1 c1 trim1 vss rppd w=1u l=3.58u b=0
 xr0 c0 trim0 vss rppd w=1u l=3.58u b=0
 .ends rhiba_pins
 
-* static trim code from the parameter code
-.subckt rhiba_code c3 c2 c1 c0 vss
-vc3 c3 vss {vdd*(floor(code/8)-2*floor(code/16))}
-vc2 c2 vss {vdd*(floor(code/4)-2*floor(code/8))}
-vc1 c1 vss {vdd*(floor(code/2)-2*floor(code/4))}
-vc0 c0 vss {vdd*(code-2*floor(code/2))}
+* static trim code from the parameter code, at the level of the supply node
+.subckt rhiba_code c3 c2 c1 c0 vss supply
+e3 c3 vss supply vss {floor(code/8)-2*floor(code/16)}
+e2 c2 vss supply vss {floor(code/4)-2*floor(code/8)}
+e1 c1 vss supply vss {floor(code/2)-2*floor(code/4)}
+e0 c0 vss supply vss {code-2*floor(code/2)}
 .ends rhiba_code
 
 * sampling switch
@@ -32,8 +32,8 @@ xp a off b vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * while the macro's own cap_cmim follows the corner
 .subckt rhiba_load out vdd vss
 xcl out vss cap_cmim w={sqrt(10p/cap_carea)*1u} l={sqrt(10p/cap_carea)*1u}
-vson on vss {sampling*vdd}
-vsoff off vss {(1-sampling)*vdd}
+eon on vss vdd vss {sampling}
+eoff off vss vdd vss {1-sampling}
 xtg out sample on off vdd vss rhiba_tg
 xcs sample vss cap_cmim w={sqrt(2p/cap_carea)*1u} l={sqrt(2p/cap_carea)*1u}
 .ends rhiba_load

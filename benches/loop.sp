@@ -7,7 +7,7 @@ rhiba loop gain in unity gain, probe between out and sense
 vsupply vdd 0 {vdd}
 vin src 0 dc {vcm}
 vpd pdsrc 0 dc 0
-xcode c3 c2 c1 c0 0 rhiba_code
+xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp sense out pd trim3 trim2 trim1 trim0 itest rhiba
 vprobe sense out dc 0 ac 1

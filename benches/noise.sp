@@ -5,7 +5,7 @@ rhiba input-referred noise at 100 kHz, estimated from .noise in unity gain
 vsupply vdd 0 {vdd}
 vin src 0 dc 0.8 ac 1
 vpd pdsrc 0 dc 0
-xcode c3 c2 c1 c0 0 rhiba_code
+xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load

@@ -6,13 +6,12 @@ rhiba start-up: supply ramp with pd low, time from the end of the ramp to the ou
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vin src 0 dc 0.8
 vpd pdsrc 0 dc 0
-xcode c3 c2 c1 c0 0 rhiba_code
+xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
 
 .control
-option reltol=1e-5
 save v(out) v(inp)
 
 * final value: live operating point at full supply
@@ -22,7 +21,10 @@ let live = abs(final - v(inp))*1e6
 set final = "$&final"
 set live = "$&live"
 
-tran 1n 5u 0 2n
+* tight tolerance for the 1 mV band, set after the operating point, which converges poorly with it
+option reltol=1e-5
+* every node starts at 0 V with the supply, so no operating point is solved first
+tran 1n 5u 0 2n uic
 let outside = time * (abs(v(out) - $final) gt 1e-3)
 let ready = (vecmax(outside) - 1u)*1e6
 if ready < 0

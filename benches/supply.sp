@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 vin src 0 dc 0.8
 * the operating point sees pd high, the transient starts active
 vpd pdsrc 0 dc {vdd} pwl(0 0 1 0)
-xcode c3 c2 c1 c0 0 rhiba_code
+xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load

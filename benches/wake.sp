@@ -6,14 +6,13 @@ rhiba wake-up: time from power-down release to the output within 1 mV of its fin
 vsupply vdd 0 {vdd}
 vin src 0 dc 0.8
 vpd pdsrc 0 dc 0 pwl(0 {vdd} 100n {vdd} 102n 0)
-xcode c3 c2 c1 c0 0 rhiba_code
+xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
 .ic v(out)={start*vdd}
 
 .control
-option reltol=1e-5
 save v(out) v(inp)
 
 * final value: live operating point with pd low
@@ -22,6 +21,9 @@ let final = v(out)
 let live = abs(final - v(inp))*1e6
 set final = "$&final"
 set live = "$&live"
+
+* tight tolerance for the 1 mV band, set after the operating point, which converges poorly with it
+option reltol=1e-5
 
 * the last sample outside the 1 mV band marks the wake-up time
 foreach begin 0 1
