@@ -43,15 +43,17 @@ taken and the run that shows it. The last column says whether that run exists in
      - risks pm, loses Rz tracking
      - Branch reordered stage1, Cc, comp, Rz, out; PMOS switches at 0.75 to 0.85 V, their share at
        most 5% of Rz at slow and counted in Rz.
-     - pm row at slow; Rz at codes 0, 8 and 15 at each corner
-     - pm row yes; Rz sweep in doc/notes only
+     - pm row at slow; Rz at every code at each corner
+     - pm row yes; the Rz sweep of the first cut is summarised in the note on Rz switches, its
+       bench is not in the project
    * - R5
      - A start-up that keeps injecting 0.4 uA into a 4 uA reference moves itest by about 20% and
        leaves code 0 unable to reach nominal at fast.
      - risks trim at fast
      - Injector cut off by a short device driven to a rail, under 20 nA into the core at ff, 85 C.
      - trim row at fast; injector current after start at fast
-     - trim row yes; injector probe recorded in doc/notes
+     - trim row yes (-0.46% at fast); the injector probe of the first cut read about 5 fA at
+       fast, its bench is not in the project
    * - R6
      - A trim row that reads itest at the code chosen from that same reading is within half a
        step by construction, however far off the real bias is.
@@ -65,8 +67,10 @@ taken and the run that shows it. The last column says whether that run exists in
      - A long pair at slow with vcm = 0.85 V leaves about 2 Ut across the pair, so the gain falls
        to about 51 dB.
      - breaks gain
-     - VGS1 held at 0.42 to 0.60 V at slow; moderate pair length, long M3/M4.
-     - gain row at slow, vcm = 0.85 V
+     - Moderate pair length (2 um, 32 um2 a side), long M3/M4, cascoded M7. VGS1 came out at
+       0.38 to 0.40 V at slow, under the planned window, but the margins behind it hold: the
+       mirror node is 0.13 V above the pair's source and the tail has 0.37 V.
+     - gain row at slow, vcm = 0.85 V (63.6 dB)
      - yes
    * - R8
      - A model pole taken from the loop-gain crossover is 13 to 55% slow.
@@ -84,9 +88,12 @@ taken and the run that shows it. The last column says whether that run exists in
      - I goes as 1/R^2 with R linear in the code, so steps grow towards the top code and ff with
        worst-case rppd needs nearly the top code.
      - risks trim
-     - Range and step set from the string's base ratio; a residual above 5% is a failed part.
-     - crossing runs at 27 C
-     - no
+     - Base of about 41.9 unit weights: steps of 3.6% to 4.9% at every corner, range 0.74 to
+       1.36 of the code 1000b current. With 5% steps a linear string reaches at most 0.732 to
+       1.376, so the planned 0.70 is not reachable; the untrimmed spread at the CI corners
+       (-12.1% to +15.4%) is inside the range. A residual above 5% is a failed part.
+     - trim row at each corner; crossing runs at 27 C
+     - trim row yes; crossing runs no
    * - D1
      - A buffer whose bias never starts keeps its output still, so a final value taken from the
        end of its own transient makes wake_us, ready_us and error_uv pass.
