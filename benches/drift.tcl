@@ -2,34 +2,30 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim trim.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "drift bench: $name is not set"
-        exit 2
-    }
-}
-
-# the trim header is this corner's with the production supply; temperature is set in the deck
-set handle [open $env(SIGNOFF_HEADER)]
-set header [read $handle]
-close $handle
-if {![regsub -line {^\.param vdd=.*$} $header {.param vdd=1.2} trimheader]} {
-    puts stderr "drift bench: no supply line in $env(SIGNOFF_HEADER)"
+if {[catch {trim::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} paths]} {
+    puts stderr "drift bench: $paths"
     exit 2
 }
-set trimheaderfile [file join $env(SIGNOFF_DIR) trim_header.spice]
+lassign $paths directory header netlist
+
+# the trim header is this corner's with the production supply; temperature is set in the deck
+set handle [open $header]
+set headertext [read $handle]
+close $handle
+if {![regsub -line {^\.param vdd=.*$} $headertext {.param vdd=1.2} trimheader]} {
+    puts stderr "drift bench: no supply line in $header"
+    exit 2
+}
+set trimheaderfile [file join $directory trim_header.spice]
 set handle [open $trimheaderfile w]
 puts -nonewline $handle $trimheader
 close $handle
 
-set codelist {}
-for {set code 0} {$code < $trim::codes} {incr code} {
-    lappend codelist $code
-}
+set codelist [trim::sequence]
 if {[catch {
-    set trimmed [trim::simulate [file join $env(SIGNOFF_DIR) trim27.sp] $root $trimheaderfile $env(SIGNOFF_NETLIST) $codelist 27]
+    set trimmed [trim::simulate [file join $directory trim27.sp] $root $trimheaderfile $netlist $codelist 27]
     set code [trim::choose $trimmed]
-    set here [trim::simulate [file join $env(SIGNOFF_DIR) trimmed.sp] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [list $code]]
+    set here [trim::simulate [file join $directory trimmed.sp] $root $header $netlist [list $code]]
 } message]} {
     puts stderr "drift bench: $message"
     exit 1

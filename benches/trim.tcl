@@ -2,18 +2,14 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim trim.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "trim bench: $name is not set"
-        exit 2
-    }
+if {[catch {trim::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} paths]} {
+    puts stderr "trim bench: $paths"
+    exit 2
 }
+lassign $paths directory header netlist
 
-set codelist {}
-for {set code 0} {$code < $trim::codes} {incr code} {
-    lappend codelist $code
-}
-if {[catch {trim::simulate [file join $env(SIGNOFF_DIR) sequence.sp] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $codelist} readings]} {
+set codelist [trim::sequence]
+if {[catch {trim::simulate [file join $directory sequence.sp] $root $header $netlist $codelist} readings]} {
     puts stderr "trim bench: $readings"
     exit 1
 }

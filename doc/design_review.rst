@@ -43,9 +43,8 @@ taken and the run that shows it. The last column says whether that run exists in
      - risks pm, loses Rz tracking
      - Branch reordered stage1, Cc, comp, Rz, out; PMOS switches at 0.75 to 0.85 V, their share at
        most 5% of Rz at slow and counted in Rz.
-     - pm row at slow; Rz at every code at each corner
-     - pm row yes; the Rz sweep of the first cut is summarised in the note on Rz switches, its
-       bench is not in the project
+     - pm row at slow; row rz_tracking (Rz against R/8 at every code and corner)
+     - yes
    * - R5
      - A start-up that keeps injecting 0.4 uA into a 4 uA reference moves itest by about 20% and
        leaves code 0 unable to reach nominal at fast.
@@ -92,8 +91,8 @@ taken and the run that shows it. The last column says whether that run exists in
        1.36 of the code 1000b current. With 5% steps a linear string reaches at most 0.732 to
        1.376, so the planned 0.70 is not reachable; the untrimmed spread at the CI corners
        (-12.1% to +15.4%) is inside the range. A residual above 5% is a failed part.
-     - trim row at each corner; crossing runs at 27 C
-     - trim row yes; crossing runs no
+     - trim row and row trim_step at each corner; crossing runs at 27 C
+     - trim and trim_step yes; crossing runs no
    * - D1
      - A buffer whose bias never starts keeps its output still, so a final value taken from the
        end of its own transient makes wake_us, ready_us and error_uv pass.

@@ -95,8 +95,16 @@ test collect-missing {a code without a reading line fails the run} -body {
 } -returnCodes error -result {no reading at code 4}
 
 # tester sequence
+test sequence {the tester steps every code upwards} -body {
+    trim::sequence
+} -result {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+test environment-missing {a bench without its simulator inputs fails} -body {
+    trim::environment {RHIBA_TEST_UNSET_VARIABLE}
+} -returnCodes error -result {RHIBA_TEST_UNSET_VARIABLE is not set}
+
 test deck-edges {bit 3 rises once, at the step of code 8} -body {
-    set deck [trim::deck /root header.spice cells.spice {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+    set deck [trim::deck /root header.spice cells.spice [trim::sequence]]
     list [regexp -line {^vc3 .*$} $deck line] $line
 } -result {1 {vc3 c3 0 pwl(0 0 7.9980u 0 8.0000u {vdd})}}
 

@@ -8,6 +8,16 @@ namespace eval trim {
     variable step_us 1.0
 }
 
+# the tester's code order
+proc trim::sequence {} {
+    variable codes
+    set codelist {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend codelist $code
+    }
+    return $codelist
+}
+
 # readings are lines "code current [reference]" in amperes; # starts a comment
 proc trim::parse {text} {
     variable codes
@@ -101,6 +111,18 @@ proc trim::figures {readings} {
 proc trim::accepted {figures} {
     variable limit_pct
     return [expr {abs([dict get $figures residual_pct]) <= $limit_pct}]
+}
+
+# values of the named environment variables; a missing one is an error
+proc trim::environment {names} {
+    set values {}
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+        lappend values $::env($name)
+    }
+    return $values
 }
 
 # tester sequence: the code steps through the list, the pin is held at 0.6 V through 1 kohm,
