@@ -50,9 +50,8 @@ taken and the run that shows it. The last column says whether that run exists in
        leaves code 0 unable to reach nominal at fast.
      - risks trim at fast
      - Injector cut off by a short device driven to a rail, under 20 nA into the core at ff, 85 C.
-     - trim row at fast; injector current after start at fast
-     - trim row yes (-0.46% at fast); the injector probe of the first cut read about 5 fA at
-       fast, its bench is not in the project
+     - trim row at fast; row injector, the injector's drain current 2.9 us after release
+     - yes: trim row (-0.46% at fast) and row injector (about 5 fA at fast)
    * - R6
      - A trim row that reads itest at the code chosen from that same reading is within half a
        step by construction, however far off the real bias is.

@@ -42,7 +42,7 @@ All figures below come from `signoff run signoff/rhiba.toml` on the schematics o
 | drift after trim over -20 to 85 C and 1.08 to 1.32 V (reported) | none | -20.7% to +29.8% | slow, cold; slow, hot |
 | model, 0.1% settling of the model against transistors | within 20% | not measured | the model is not built |
 
-The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.40 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.68% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code) and Rz within 3% of R/8 at every code (1.15% worst, at slow).
+The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.40 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.68% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code), Rz within 3% of R/8 at every code (1.15% worst, at slow) and the start-up injector under 20 nA once the bias runs (5.5 fA at fast).
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off; this release ends SIGNOFF OPEN, with the open items in signoff/pending.
 
