@@ -23,11 +23,12 @@ let live = abs(final - v(inp))*1e6
 set final = "$&final"
 set live = "$&live"
 
-* tight tolerance for the 100 uV band, set after the operating point, which converges poorly with it
-option reltol=1e-5
 foreach begin 0 1
   alterparam start=$begin
   reset
+  * tight tolerance for the band, set after the operating point, which converges poorly with it,
+  * and after reset, which restores the deck's options
+  option reltol=1e-5
   tran 0.5n 3.6u 0 1n
   meas tran vat find v(out) at=3.5u
   meas tran inend find v(inp) at=3.6u

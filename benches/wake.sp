@@ -22,13 +22,13 @@ let live = abs(final - v(inp))*1e6
 set final = "$&final"
 set live = "$&live"
 
-* tight tolerance for the 1 mV band, set after the operating point, which converges poorly with it
-option reltol=1e-5
-
 * the last sample outside the 1 mV band marks the wake-up time
 foreach begin 0 1
   alterparam start=$begin
   reset
+  * tight tolerance for the band, set after the operating point, which converges poorly with it,
+  * and after reset, which restores the deck's options
+  option reltol=1e-5
   tran 0.5n 4.1u 0 1n
   let outside = time * (abs(v(out) - $final) gt 1e-3)
   let wake = (vecmax(outside) - 100n)*1e6
