@@ -8,22 +8,10 @@ if {[catch {trim::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} path
 }
 lassign $paths directory header netlist
 
-# the trim header is this corner's with the production supply; temperature is set in the deck
-set handle [open $header]
-set headertext [read $handle]
-close $handle
-if {![regsub -line {^\.param vdd=.*$} $headertext {.param vdd=1.2} trimheader]} {
-    puts stderr "drift bench: no supply line in $header"
-    exit 2
-}
-set trimheaderfile [file join $directory trim_header.spice]
-set handle [open $trimheaderfile w]
-puts -nonewline $handle $trimheader
-close $handle
-
 set codelist [trim::sequence]
 if {[catch {
-    set trimmed [trim::simulate [file join $directory trim27.sp] $root $trimheaderfile $netlist $codelist 27]
+    set trimmed [trim::simulate [file join $directory trim27.sp] $root $header $netlist $codelist \
+        {temperature 27 supply 1.2}]
     set code [trim::choose $trimmed]
     set here [trim::simulate [file join $directory trimmed.sp] $root $header $netlist [list $code]]
 } message]} {

@@ -114,6 +114,13 @@ test deck-bit0 {bit 0 follows the code at every step} -body {
     set line
 } -result {vc0 c0 0 pwl(0 0 0.9980u 0 1.0000u {vdd} 1.9980u {vdd} 2.0000u 0)}
 
+test deck-condition {the production condition follows the header and comes before the analysis} -body {
+    set deck [trim::deck /root header.spice cells.spice {8} {temperature 27 supply 1.2}]
+    list [expr {[string first ".param vdd=1.2" $deck] > [string first ".include header.spice" $deck]}] \
+        [expr {[string first "option temp=27" $deck] < [string first "tran " $deck]}] \
+        [string first ".param vdd" [trim::deck /root header.spice cells.spice {8}]]
+} -result {1 1 -1}
+
 test deck-readings {each step is read over its last 100 ns} -body {
     set deck [trim::deck /root header.spice cells.spice {5 9}]
     regexp -all -inline -line {^meas tran pin\d .*$} $deck

@@ -126,15 +126,19 @@ proc trim::environment {names} {
 }
 
 # tester sequence: the code steps through the list, the pin is held at 0.6 V through 1 kohm,
-# and a second rhiba_trim held at the in-circuit degen draws the reference current
-proc trim::deck {root header netlist codelist {temperature ""}} {
+# and a second rhiba_trim held at the in-circuit degen draws the reference current;
+# a condition, where given, overrides the header's temperature and supply
+proc trim::deck {root header netlist codelist {condition {}}} {
     variable step_us
     set steps [llength $codelist]
     set stop [expr {$steps * $step_us}]
     set lines [list "rhiba trim sequence" \
         ".include $header" ".include $netlist" \
-        ".include $root/spice/rhiba.spice" ".include $root/benches/fixture.spice" \
-        "vsupply vdd 0 {vdd}" "vin src 0 dc 0.8" "vpd pdsrc 0 dc 0"]
+        ".include $root/spice/rhiba.spice" ".include $root/benches/fixture.spice"]
+    if {[dict exists $condition supply]} {
+        lappend lines ".param vdd=[dict get $condition supply]"
+    }
+    lappend lines "vsupply vdd 0 {vdd}" "vin src 0 dc 0.8" "vpd pdsrc 0 dc 0"
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set points {}
         set level -1
@@ -162,8 +166,8 @@ proc trim::deck {root header netlist codelist {temperature ""}} {
         "xcopy vdd 0 trim3 trim2 trim1 trim0 copy copyrz copyrz rhiba_trim" \
         "vcopyrz copyrz 0 0.8" \
         ".control"
-    if {$temperature ne ""} {
-        lappend lines "option temp=$temperature"
+    if {[dict exists $condition temperature]} {
+        lappend lines "option temp=[dict get $condition temperature]"
     }
     lappend lines "save i(vtester) i(vreference)" \
         "tran 2n [format %.4fu $stop] 0 20n"
@@ -179,9 +183,9 @@ proc trim::deck {root header netlist codelist {temperature ""}} {
 }
 
 # runs the sequence in ngspice and returns the readings; a failed run is an error
-proc trim::simulate {name root header netlist codelist {temperature ""}} {
+proc trim::simulate {name root header netlist codelist {condition {}}} {
     set handle [open $name w]
-    puts -nonewline $handle [deck $root $header $netlist $codelist $temperature]
+    puts -nonewline $handle [deck $root $header $netlist $codelist $condition]
     close $handle
     set log [file rootname $name].log
     if {[catch {exec ngspice -b $name > $log 2>@1} message]} {
