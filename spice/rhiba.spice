@@ -3,7 +3,7 @@
 .subckt rhiba vdd vss inp sense out pd trim3 trim2 trim1 trim0 itest
 xbias vdd vss pd pd_b degen nbias itest rhiba_bias
 xtrim vdd vss trim3 trim2 trim1 trim0 degen comp out rhiba_trim
-xamp vdd vss inp sense out comp pd pd_b nbias rhiba_amp
+xamp vdd vss inp sense out comp pd_b nbias rhiba_amp
 
 * estimated wire loads, removed as each block is drawn
 cw_degen degen vss 15f

@@ -1,15 +1,20 @@
-.subckt rhiba_amp vdd vss inp sense out comp pd pd_b nbias
-* pd is not used inside the amplifier
+.subckt rhiba_amp vdd vss inp sense out comp pd_b nbias
 
 * input pair, halves of a common-centroid quad
-xm1a mirror sense tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset, vgs kept up for drain headroom
-xm1b mirror sense tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset, vgs kept up for drain headroom
-xm2a stage1 inp tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset, vgs kept up for drain headroom
-xm2b stage1 inp tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset, vgs kept up for drain headroom
+* each half is a self-cascode, because the halo-implanted pair alone keeps gm/gds near 25 even
+* in saturation and left stage 1 at 18 dB at 85 c and 1.08 v with the output at 0.85 v
+xm1a mid1 sense tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset
+xm1b mid1 sense tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset
+xm2a mid2 inp tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset
+xm2b mid2 inp tail vss sg13_lv_nmos w=8u l=2u ng=2 $ 32 um2 a side for offset
+xm1c mirror sense mid1 vss sg13_lv_nmos w=32u l=0.5u ng=4 $ upper half, 16 times the w/l of the lower
+xm1d mirror sense mid1 vss sg13_lv_nmos w=32u l=0.5u ng=4 $ upper half, 16 times the w/l of the lower
+xm2c stage1 inp mid2 vss sg13_lv_nmos w=32u l=0.5u ng=4 $ upper half, 16 times the w/l of the lower
+xm2d stage1 inp mid2 vss sg13_lv_nmos w=32u l=0.5u ng=4 $ upper half, 16 times the w/l of the lower
 
 * mirror load
-xm3 mirror mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 20 um2, density copied by m6
-xm4 stage1 mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 20 um2, density copied by m6
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2, density copied by m6
+xm4 stage1 mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2, density copied by m6
 
 * tail
 xm5_0 tail nbias foot5_0 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
@@ -22,18 +27,32 @@ xm5_3 tail nbias foot5_3 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
 xf5_3 foot5_3 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
 * output stage
-xm6_0 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_1 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_2 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_3 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_4 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_5 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_6 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_7 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_8 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_9 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_10 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
-xm6_11 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ copy of m4, 12 for 96 uA
+* m6 runs at half the first cut's density, so that its vsg and vdsat leave the pair and m6
+* saturated at 85 c and 1.08 v with the output at 0.85 v
+xm6_0 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_1 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_2 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_3 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_4 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_5 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_6 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_7 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_8 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_9 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_10 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_11 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_12 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_13 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_14 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_15 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_16 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_17 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_18 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_19 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_20 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_21 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_22 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_23 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
 * the sink is cascoded because the nmos output conductance alone leaves the gain under 60 dB at slow
 xm8 out cascode sink vss sg13_lv_nmos w=40u l=0.5u ng=8 $ cascode, short for low gate load
 xm7_0 sink nbias foot7_0 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
@@ -86,13 +105,16 @@ xm7_23 sink nbias foot7_23 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
 xf7_23 foot7_23 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
 * cascode bias
-xm9 cascode mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ one finger of m3, 2 uA
+xm9 cascode mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ one finger of m3, 1 uA
 xm10 cascode cascode replica vss sg13_lv_nmos w=0.7u l=0.5u ng=1 $ density of m8
 xm11 replica replica foot11 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit, sets the m7 drain
 xf11 foot11 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
-* miller capacitor
-xcc stage1 comp cap_cmim w=46.2u l=46.2u $ 3.2 pF for 8 MHz
+* miller capacitor, four units because the generator draws cap_cmim up to 30 um a side
+xcc1 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
+xcc2 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
+xcc3 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
+xcc4 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
 
 * power-down clamps
 xmc1 stage1 pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds m6 off, small for low load
