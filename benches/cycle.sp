@@ -41,7 +41,10 @@ foreach begin 0 1
   if $live > 10000
     let error = $live
   end
+  meas tran outstart find v(out) at=100n
+  let startmv = abs(outstart - $begin*supply)*1e3
   echo "out starts at $begin x vdd"
+  echo "start_mv = $&startmv"
   echo "error_uv = $&error"
   echo "end_mv = $&miss"
 end

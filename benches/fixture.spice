@@ -30,10 +30,14 @@ xp a off b vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * 10 pF reference node plus 2 pF sampling capacitor behind the switch
 * the areas follow the corner's cap_carea so that the load is 10 pF and 2 pF at every corner
 * while the macro's own cap_cmim follows the corner
+* while the switch is open the sampling capacitor is held at vss, as the converter's reset
+* does. left floating behind 55 mohm of the kit's series resistor, that node kept the
+* operating point from converging at reltol 1e-5
 .subckt rhiba_load out vdd vss
 xcl out vss cap_cmim w={sqrt(10p/cap_carea)*1u} l={sqrt(10p/cap_carea)*1u}
 eon on vss vdd vss {sampling}
 eoff off vss vdd vss {1-sampling}
 xtg out sample on off vdd vss rhiba_tg
+xreset sample off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcs sample vss cap_cmim w={sqrt(2p/cap_carea)*1u} l={sqrt(2p/cap_carea)*1u}
 .ends rhiba_load

@@ -10,12 +10,18 @@ xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
 
-* the probe names the injector device of the rhiba_bias schematic
+* a bench copy of the injector held at the block's own node voltages, so that the figure
+* needs only nets that the extracted netlist keeps too
+edrain copy_drain 0 xdut.xbias.gate_p 0 1
+egate copy_gate 0 xdut.xbias.sense 0 1
+esource copy_source 0 xdut.xbias.gate_n 0 1
+vcopy copy_drain copy_in 0
+xcopy copy_in copy_gate copy_source 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+
 .control
-save v(out) @n.xdut.xbias.xsi.nsg13_lv_nmos[ids]
+save v(out) i(vcopy)
 tran 1n 3u 0 5n
-let inj = @n.xdut.xbias.xsi.nsg13_lv_nmos[ids]
-meas tran injend find inj at=3u
+meas tran injend find i(vcopy) at=3u
 let na = abs(injend)*1e9
 echo "injector_na = $&na"
 .endc

@@ -1,6 +1,7 @@
 rhiba wake-up: time from power-down release to the output within 1 mV of its final value
 .include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
+.csparam supply={vdd}
 .param start=0
 
 vsupply vdd 0 {vdd}
@@ -46,7 +47,10 @@ foreach begin 0 1
     echo "operating point is not live"
     let wake = 4
   end
+  meas tran outstart find v(out) at=100n
+  let startmv = abs(outstart - $begin*supply)*1e3
   echo "out starts at $begin x vdd"
+  echo "start_mv = $&startmv"
   echo "wake_us = $&wake"
   echo "end_mv = $&miss"
 end
