@@ -43,4 +43,12 @@ xss sense gate_n vss vss sg13_lv_nmos w=2.85u l=4u ng=1 $ copy of ma, far strong
 xsd sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds the injector off in power-down
 xsi gate_p sense gate_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum length injector
 
+* dummies, at the ends of the matched rows, every terminal on a rail
+xdl1 vss vss vss vss sg13_lv_nmos w=2.85u l=4u ng=1 $ beside xmb1
+xdl2 vss vss vss vss sg13_lv_nmos w=2.85u l=4u ng=1 $ beside xmb4
+xdu1 vss vss vss vss sg13_lv_nmos w=16u l=1u ng=2 $ beside xmbu1
+xdu2 vss vss vss vss sg13_lv_nmos w=16u l=1u ng=2 $ beside xmbu4
+xdp1 vdd vdd vdd vdd sg13_lv_pmos w=5u l=4u ng=1 $ beside xpn
+xdp2 vdd vdd vdd vdd sg13_lv_pmos w=5u l=4u ng=1 $ beside xpt
+
 .ends
