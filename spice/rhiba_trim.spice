@@ -111,6 +111,14 @@ xrz_seg0_6 zseg0 out vss rppd w=4u l=7.85u b=0 $ unit cell
 xrz_seg0_7 zseg0 out vss rppd w=4u l=7.85u b=0 $ unit cell
 xrz_seg0_8 zseg0 out vss rppd w=4u l=7.85u b=0 $ unit cell
 
+* dummy units at both ends of each of the three rows of the resistor array, shorted to vss
+xr_dummy1 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+xr_dummy2 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+xr_dummy3 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+xr_dummy4 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+xr_dummy5 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+xr_dummy6 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+
 * zero resistor switches
 * equal widths give the least total width for 5 % of rz at slow with every switch on and out at 0.75 v
 xmp_sw3 zseg3 bit3_b zseg2 vdd sg13_lv_pmos w=200u l=0.13u ng=40 $ about 24 ohm at typ, 31 ohm at slow
