@@ -28,7 +28,7 @@ foreach begin 0 1
   reset
   * tight tolerance for the band, set after the operating point, which converges poorly with it,
   * and after reset, which restores the deck's options
-  option reltol=1e-5
+  option reltol=$&tolerance
   tran 0.5n 3.6u 0 1n
   meas tran vat find v(out) at=3.5u
   meas tran inend find v(inp) at=3.6u

@@ -3,6 +3,10 @@
 .param code=8
 .param sampling=0
 
+* transient tolerance of the settle, cycle, wake and start-up runs
+.param tolerance=1e-5
+.csparam tolerance={tolerance}
+
 * 1 kohm source impedance on every input pin
 .subckt rhiba_pins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 vss
 xrin src inp vss rppd w=1u l=3.58u b=0

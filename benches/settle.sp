@@ -24,7 +24,7 @@ set high = "$&high"
 alter vin dc=0.75
 
 * tight tolerance for the 100 uV band, set after the operating point, which converges poorly with it
-option reltol=1e-5
+option reltol=$&tolerance
 tran 0.25n 2.1u 0 1n
 let rising = (time gt 100n) * (time lt 1.1u)
 let falling = time gt 1.1u

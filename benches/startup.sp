@@ -22,7 +22,7 @@ set final = "$&final"
 set live = "$&live"
 
 * tight tolerance for the 1 mV band, set after the operating point, which converges poorly with it
-option reltol=1e-5
+option reltol=$&tolerance
 * every node starts at 0 V with the supply, so no operating point is solved first
 tran 1n 5u 0 2n uic
 let outside = time * (abs(v(out) - $final) gt 1e-3)

@@ -29,7 +29,7 @@ foreach begin 0 1
   reset
   * tight tolerance for the band, set after the operating point, which converges poorly with it,
   * and after reset, which restores the deck's options
-  option reltol=1e-5
+  option reltol=$&tolerance
   tran 0.5n 4.1u 0 1n
   let outside = time * (abs(v(out) - $final) gt 1e-3)
   let wake = (vecmax(outside) - 100n)*1e6

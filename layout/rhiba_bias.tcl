@@ -1,7 +1,7 @@
 # a stale cell on disk with a generated name would be loaded in place of the new one
-file mkdir build/mag build/gds
-foreach stale [glob -nocomplain build/mag/*.mag] {file delete $stale}
-cd build/mag
+file mkdir build/mag/rhiba_bias build/gds
+foreach stale [glob -nocomplain build/mag/rhiba_bias/*.mag] {file delete $stale}
+cd build/mag/rhiba_bias
 catch {random seed 1}
 units microns
 load rhiba_bias -silent
@@ -386,5 +386,5 @@ pin itest m2 [term_x xpt D] $track(chan_p,itest)
 select top cell
 puts "rhiba_bias: [box values]"
 writeall force
-gds write ../gds/rhiba_bias.gds
+gds write ../../gds/rhiba_bias.gds
 quit -noprompt

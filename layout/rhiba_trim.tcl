@@ -1,8 +1,8 @@
 # run from the project root; Magic writes rppd without EXTBlock, which
 # layout/rhiba_trim_extblock.py then adds to build/gds/rhiba_trim.gds
 
-file mkdir build/mag build/gds
-cd build/mag
+file mkdir build/mag/rhiba_trim build/gds
+cd build/mag/rhiba_trim
 foreach old [glob -nocomplain *.mag] {file delete $old}
 load rhiba_trim -silent
 units microns
@@ -364,5 +364,5 @@ foreach bit {3 2 1 0} {
 select top cell
 puts "rhiba_trim bbox [box values]"
 writeall force
-gds write ../gds/rhiba_trim.gds
+gds write ../../gds/rhiba_trim.gds
 quit -noprompt
