@@ -17,14 +17,15 @@ xm3 mirror mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2, density copied 
 xm4 stage1 mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2, density copied by m6
 
 * tail
-xm5_0 tail nbias foot5_0 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf5_0 foot5_0 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm5_1 tail nbias foot5_1 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf5_1 foot5_1 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm5_2 tail nbias foot5_2 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf5_2 foot5_2 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm5_3 tail nbias foot5_3 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf5_3 foot5_3 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+* the units of each group share one foot node, so that the layout draws them as one row
+xm5_0 tail nbias foot5 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf5_0 foot5 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm5_1 tail nbias foot5 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf5_1 foot5 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm5_2 tail nbias foot5 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf5_2 foot5 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm5_3 tail nbias foot5 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf5_3 foot5 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
 * output stage
 * m6 runs at half the first cut's density, so that its vsg and vdsat leave the pair and m6
@@ -55,54 +56,54 @@ xm6_22 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 u
 xm6_23 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
 * the sink is cascoded because the nmos output conductance alone leaves the gain under 60 dB at slow
 xm8 out cascode sink vss sg13_lv_nmos w=40u l=0.5u ng=8 $ cascode, short for low gate load
-xm7_0 sink nbias foot7_0 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_0 foot7_0 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_1 sink nbias foot7_1 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_1 foot7_1 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_2 sink nbias foot7_2 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_2 foot7_2 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_3 sink nbias foot7_3 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_3 foot7_3 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_4 sink nbias foot7_4 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_4 foot7_4 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_5 sink nbias foot7_5 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_5 foot7_5 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_6 sink nbias foot7_6 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_6 foot7_6 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_7 sink nbias foot7_7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_7 foot7_7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_8 sink nbias foot7_8 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_8 foot7_8 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_9 sink nbias foot7_9 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_9 foot7_9 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_10 sink nbias foot7_10 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_10 foot7_10 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_11 sink nbias foot7_11 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_11 foot7_11 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_12 sink nbias foot7_12 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_12 foot7_12 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_13 sink nbias foot7_13 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_13 foot7_13 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_14 sink nbias foot7_14 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_14 foot7_14 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_15 sink nbias foot7_15 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_15 foot7_15 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_16 sink nbias foot7_16 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_16 foot7_16 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_17 sink nbias foot7_17 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_17 foot7_17 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_18 sink nbias foot7_18 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_18 foot7_18 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_19 sink nbias foot7_19 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_19 foot7_19 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_20 sink nbias foot7_20 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_20 foot7_20 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_21 sink nbias foot7_21 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_21 foot7_21 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_22 sink nbias foot7_22 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_22 foot7_22 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
-xm7_23 sink nbias foot7_23 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
-xf7_23 foot7_23 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_0 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_0 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_1 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_1 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_2 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_2 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_3 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_3 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_4 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_4 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_5 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_5 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_6 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_6 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_7 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_7 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_8 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_8 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_9 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_9 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_10 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_10 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_11 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_11 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_12 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_12 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_13 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_13 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_14 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_14 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_15 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_15 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_16 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_16 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_17 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_17 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_18 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_18 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_19 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_19 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_20 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_20 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_21 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_21 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_22 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_22 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
+xm7_23 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
+xf7_23 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
 * cascode bias
 xm9 cascode mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ one finger of m3, 1 uA
@@ -120,6 +121,19 @@ xcc4 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
 xmc1 stage1 pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds m6 off, small for low load
 xmc2 mirror pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds m3, m4 and m9 off, small for low load
 
-* wire load
-cw_stage1 stage1 vss 15f
+* dummies, at the ends of the matched rows, every terminal on a rail
+xdummy_foot1 vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ beside xf5
+xdummy_foot2 vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ beside xf11
+xdummy_unit1 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1 $ beside xm5
+xdummy_unit2 vss vss vss vss sg13_lv_nmos w=2u l=1u ng=1 $ beside xm11
+xdummy_lower1 vss vss vss vss sg13_lv_nmos w=8u l=2u ng=2 $ beside xm1a
+xdummy_lower2 vss vss vss vss sg13_lv_nmos w=8u l=2u ng=2 $ beside xm1b
+xdummy_upper1 vss vss vss vss sg13_lv_nmos w=32u l=0.5u ng=4 $ beside xm1c
+xdummy_upper2 vss vss vss vss sg13_lv_nmos w=32u l=0.5u ng=4 $ beside xm1d
+xdummy_load1 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm3
+xdummy_load2 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm3
+xdummy_output1 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, first row
+xdummy_output2 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, first row
+xdummy_output3 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, second row
+xdummy_output4 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, second row
 .ends
