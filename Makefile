@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners trim test test-tcl signoff layout pex model datasheet clean
+.PHONY: typ corners trim test test-tcl signoff layout pex rules crossings tolerance model datasheet clean
 
 typ:
 	@for bench in $(TYPICAL_BENCHES); do \
@@ -19,7 +19,7 @@ corners:
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at temp=27 --at vdd=1.2
 
-test: test-tcl layout
+test: test-tcl rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -36,7 +36,7 @@ signoff:
 layout: $(DRAWN:%=build/gds/%.gds)
 
 # magic exits 0 even when a script stops on an error, so the file itself is checked
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds && rm -f $@
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	@test -s $@ || (cat build/$*.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
@@ -53,6 +53,26 @@ pex: layout
 		awk -v cell=$$cell '/^Cw/ { total += $$4; count++ } END { if (!count) exit 1; printf "%s: %.1f fF of wiring capacitance in %d capacitors\n", cell, total*1e15, count }' \
 			build/extracted/$$cell.spice || { echo "make pex: no wiring capacitance in build/extracted/$$cell.spice" >&2; exit 1; }; \
 	done
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script on each drawn block
+rules: layout
+	@status=0; for cell in $(DRAWN); do \
+		rm -f build/$$cell.rules.lyrdb; \
+		klayout -b -r rules/rhiba.drc -rd input=$(CURDIR)/build/gds/$$cell.gds -rd top_cell=$$cell \
+			-rd report=$(CURDIR)/build/$$cell.rules.lyrdb > build/$$cell.rules.log 2>&1 || { cat build/$$cell.rules.log; exit 1; }; \
+		[ -s build/$$cell.rules.lyrdb ] || { echo "make rules: no report for $$cell" >&2; exit 1; }; \
+		markers=$$(grep -c '<item>' build/$$cell.rules.lyrdb || true); \
+		echo "rules $$cell: $$markers markers"; \
+		[ "$$markers" = 0 ] || { grep -o "<category>[^<]*</category>" build/$$cell.rules.lyrdb | sort | uniq -c; status=1; }; \
+	done; exit $$status
+
+# runs outside CI, recorded with every figure in doc/
+crossings tolerance: layout
+	@status=0; signoff run sweeps/$@.toml --only spec -v > build/$@.log 2>&1 || status=$$?; \
+	tail -n 3 build/$@.log; \
+	tclsh sweeps/report.tcl $@ sweeps/$@.toml build/signoff/$@/spec/values.csv doc/$@.md \
+		"signoff run sweeps/$@.toml --only spec" || exit 1; \
+	[ $$status -le 1 ] || exit $$status
 
 model:
 	@echo "make model: the real-number model and its parameter fit are not built yet" >&2

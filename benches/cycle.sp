@@ -5,8 +5,9 @@ rhiba duty cycle: power-down release, 100 mV step 3 us later, error 400 ns after
 .csparam supply={vdd}
 
 vsupply vdd 0 {vdd}
-vin src 0 dc 0.85 pwl(0 0.75 3.1u 0.75 3.102u 0.85)
-vpd pdsrc 0 dc 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+vin src 0 dc 0.75 pwl(0 0.75 3.1u 0.75 3.102u 0.85)
+* the transient's operating point sees pd high, as at its start
+vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
@@ -16,10 +17,12 @@ xload out vdd 0 rhiba_load
 .control
 save v(out) v(inp)
 
-* final value: live operating point with pd low and the input at 0.85 V
-op
-let final = v(out)
-let live = abs(final - v(inp))*1e6
+* final value: live operating point with pd low and the input at 0.85 V, reached by a sweep
+* from 0.75 V because a fresh operating point at 0.85 V fails at slow on the extracted netlists
+alter vpd dc=0
+dc vin 0.75 0.85 0.005
+let final = v(out)[length(v(out)) - 1]
+let live = abs(final - v(inp)[length(v(inp)) - 1])*1e6
 set final = "$&final"
 set live = "$&live"
 

@@ -11,10 +11,18 @@ xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
 
 .control
+* ngspice's .noise does not run with the KLU solver that the other benches use
+option sparse
 op
+let live = abs(v(out) - v(inp))*1e3
 noise v(out) vin lin 1 100k 100k
 setplot noise1
 let density = inoise_spectrum*1e9
+* a noise figure at a dead operating point is no figure
+if op1.live > 10
+  echo "operating point is not live: out is $&op1.live mV from inp"
+  let density = 1e6
+end
 echo "noise_nv = $&density"
 .endc
 .end

@@ -6,7 +6,8 @@ rhiba wake-up: time from power-down release to the output within 1 mV of its fin
 
 vsupply vdd 0 {vdd}
 vin src 0 dc 0.8
-vpd pdsrc 0 dc 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+* the transient's operating point sees pd high, as at its start
+vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
@@ -17,6 +18,7 @@ xload out vdd 0 rhiba_load
 save v(out) v(inp)
 
 * final value: live operating point with pd low
+alter vpd dc=0
 op
 let final = v(out)
 let live = abs(final - v(inp))*1e6

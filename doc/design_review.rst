@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan of rhiba was reviewed by reading before any circuit was simulated, and a second reading
-added two cases (D1 and D2). Each finding below names the case that fails, how bad it is, the fix
-taken and the run that shows it. The last column says whether that run exists in this release.
+added two cases (D1 and D2). Runs of the landed design outside CI found four more (F1 to F4), and
+the extracted netlists a fifth (E1). Each finding below names the case that fails, how bad it is,
+the fix taken and the run that shows it. The last column says whether that run exists in this
+release.
 
 .. list-table::
    :header-rows: 1
@@ -109,4 +111,43 @@ taken and the run that shows it. The last column says whether that run exists in
      - The bench's load capacitors take their area from the corner's cap_carea, so they measure
        10 pF and 2 pF at every corner while Cc follows the corner.
      - loop bench prints load_error_pct; row load of the project's own
+     - yes
+   * - F1
+     - At 85 C and 1.08 V with vcm = 0.85 V the pair's source came within 0.136 V of stage1,
+       under its 0.160 V VDSAT, and M6 had 0.23 V across it: 53.0 dB at ss, 53.9 dB at ff and
+       49.6 dB at ss with code 15. The locked corners never pair hot with low supply.
+     - breaks gain
+     - Self-cascode pair halves (8/2 um under 32/0.5 um) and M6 at half its current density
+       (24 units of 20/1 um, M3/M4 40/1 um).
+     - row gain_hot (85 C, 1.08 V, every process corner): 66.97 dB worst, extracted
+     - yes
+   * - F2
+     - The wake and cycle runs from vdd at slow fell back to a transient operating point that
+       dropped the .ic, so out started at 0.417 V and R3 was untested there.
+     - R3 untested at slow
+     - The sampling capacitor is held at vss while the switch is open; every transient starts
+       from a converged power-down operating point with out pinned, and prints start_mv.
+     - rows wake_start and cycle_start: 0.95 mV worst, extracted
+     - yes
+   * - F3
+     - rhiba_amp had a pd port that nothing inside it used; LVS compares ports.
+     - breaks LVS
+     - Port removed from the block and its instance.
+     - LVS of rhiba_amp
+     - yes
+   * - F4
+     - The injector row read the current of a schematic device name, which extraction renumbers.
+     - row lost on extracted netlists
+     - A bench copy of the injector held at the block's gate_p, sense and gate_n, read through a
+       source of the bench.
+     - row injector: 7.2 pA at fast, extracted
+     - yes
+   * - E1
+     - On the extracted netlists at slow the default sparse solver failed operating points in the
+       closed loop and in power-down, and the settle run fell back to a transient operating point.
+     - benches not starting where they claim
+     - KLU solver, rshunt 1e11 Ohm (3 nA of the pd figure), transients started in power-down with
+       out pinned, the 0.85 V operating point reached by a dc sweep. The noise deck returns to the
+       sparse solver, which ngspice's .noise needs, and fails when its operating point is not live.
+     - every bench of the whole-buffer configuration, with no transient-fallback note
      - yes

@@ -1,38 +1,5 @@
-# a stale cell on disk with a generated name would be loaded in place of the new one
-file mkdir build/mag build/gds
-foreach stale [glob -nocomplain build/mag/*.mag] {file delete $stale}
-cd build/mag
-units microns
-load rhiba_amp -silent
-
-# every coordinate goes to the 5 nm grid, since a box edge that falls off the grid is truncated
-proc snap {args} {
-    lmap value $args {expr {round($value * 200) / 200.0}}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[snap $x0 $y0 $x1 $y1]
-    paint $layer
-}
-
-# the kit's via procedures read the box in internal units
-proc via {level x y {half 0.1}} {
-    box values {*}[snap [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-    units internal
-    sg13g2::via${level}_draw
-    units microns
-}
-
-proc ptap {x0 y0 x1 y1} {
-    box values {*}[snap $x0 $y0 $x1 $y1]
-    sg13g2::subconn_draw
-}
-
-proc ntap {x0 y0 x1 y1} {
-    rect nsc $x0 $y0 $x1 $y1
-    rect nsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    rect m1 $x0 $y0 $x1 $y1
-}
+source layout/draw.tcl
+open_cell rhiba_amp
 
 # devices
 
@@ -100,11 +67,6 @@ proc channel {name base nets} {
         set y [expr {$y + 0.7}]
     }
     return [expr {$y - 0.7 + 0.75}]
-}
-
-proc tap {name net x} {
-    global taps
-    lappend taps($name,$net) $x
 }
 
 # metal1 from a drain or source strip to its trunk, with the via on the trunk
@@ -470,41 +432,10 @@ set half_width(out) 0.3
 set half_width(chan_c,out) 0.3
 set half_width(chan_d,out) 0.3
 
-foreach net [lsort [array names riser]] {
-    set ys {}
-    foreach key [lsort [array names track *,$net]] {
-        set y $track($key)
-        lappend ys $y
-        tap [lindex [split $key ,] 0] $net $riser($net)
-        via 2 $riser($net) $y
-    }
-    if {$net eq "stage1"} {
-        lappend ys $y_stack
-    }
-    set ys [lsort -real $ys]
-    set half [expr {[info exists half_width($net)] ? $half_width($net) : 0.15}]
-    if {[llength $ys] > 1} {
-        rect m3 [expr {$riser($net) - $half}] [expr {[lindex $ys 0] - 0.15}] \
-            [expr {$riser($net) + $half}] [expr {[lindex $ys end] + 0.15}]
-    }
-}
-
-foreach key [lsort [array names taps]] {
-    set xs [lsort -real $taps($key)]
-    set y $track($key)
-    set half [expr {[info exists half_width($key)] ? $half_width($key) : 0.15}]
-    rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]
-}
+set riser_end(stage1) $y_stack
+trunks
 
 # ports
-
-proc pin {net layer x y {half 0.1}} {
-    box values {*}[snap [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-    label $net c $layer
-    select area label
-    port make
-    select clear
-}
 
 pin vss m1 [expr {$width / 2}] $y_ptap_bottom
 pin vdd m1 [expr {$width / 2}] $y_ntap_c
@@ -515,8 +446,5 @@ pin inp m2 [expr {$riser(inp) + 0.4}] $track(chan_6,inp)
 pin out m2 [expr {$riser(out) + 0.4}] $track(chan_c,out)
 pin comp m5 [expr {$cap_right - 1.0}] [expr {$y_cap + 1.0}] 0.5
 
-select top cell
-puts "rhiba_amp: [box values]"
-writeall force
-gds write ../gds/rhiba_amp.gds
+finish rhiba_amp
 quit -noprompt

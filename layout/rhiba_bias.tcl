@@ -1,47 +1,6 @@
-# a stale cell on disk with a generated name would be loaded in place of the new one
-file mkdir build/mag/rhiba_bias build/gds
-foreach stale [glob -nocomplain build/mag/rhiba_bias/*.mag] {file delete $stale}
-cd build/mag/rhiba_bias
+source layout/draw.tcl
 catch {random seed 1}
-units microns
-load rhiba_bias -silent
-
-# every coordinate goes to the 5 nm grid, since a box edge that falls off the grid is truncated
-proc snap {args} {
-    lmap value $args {expr {round($value * 200) / 200.0}}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[snap $x0 $y0 $x1 $y1]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values {*}[snap [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-    # the kit's via procedures read the box in internal units
-    units internal
-    sg13g2::via1_draw
-    units microns
-}
-
-proc via2 {x y} {
-    box values {*}[snap [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-    # the kit's via procedures read the box in internal units
-    units internal
-    sg13g2::via2_draw
-    units microns
-}
-
-proc ptap {x0 y0 x1 y1} {
-    box values {*}[snap $x0 $y0 $x1 $y1]
-    sg13g2::subconn_draw
-}
-
-proc ntap {x0 y0 x1 y1} {
-    rect nsc $x0 $y0 $x1 $y1
-    rect nsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    rect m1 $x0 $y0 $x1 $y1
-}
+open_cell rhiba_bias
 
 # devices
 
@@ -93,11 +52,6 @@ proc channel {name base nets} {
     set cursor [expr {$y - 0.7 + 0.75}]
 }
 
-proc tap {name net x} {
-    global taps
-    lappend taps($name,$net) $x
-}
-
 # metal1 from a terminal to its trunk, with the via on the trunk
 proc wire {name term channel net} {
     global dev track
@@ -111,7 +65,7 @@ proc wire {name term channel net} {
     }
     set to [expr {$y > $from ? $y + 0.15 : $y - 0.15}]
     rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
-    via1 $x $y
+    via 1 $x $y
     tap $channel $net $x
 }
 
@@ -339,41 +293,14 @@ wire xcp G chan_t2 pd_b
 # the supply trunk ends on both columns of the n-well ring
 tap chan_t1 vdd $well_left
 tap chan_t1 vdd $well_right
-via1 $well_left $track(chan_t1,vdd)
-via1 $well_right $track(chan_t1,vdd)
+via 1 $well_left $track(chan_t1,vdd)
+via 1 $well_right $track(chan_t1,vdd)
 
 # risers and trunks
 
-foreach net [lsort [array names riser]] {
-    set ys {}
-    foreach key [lsort [array names track *,$net]] {
-        set y $track($key)
-        lappend ys $y
-        tap [lindex [split $key ,] 0] $net $riser($net)
-        via2 $riser($net) $y
-    }
-    set ys [lsort -real $ys]
-    if {[llength $ys] > 1} {
-        rect m3 [expr {$riser($net) - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
-            [expr {$riser($net) + 0.15}] [expr {[lindex $ys end] + 0.15}]
-    }
-}
-
-foreach key [lsort [array names taps]] {
-    set xs [lsort -real $taps($key)]
-    set y $track($key)
-    rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
-}
+trunks
 
 # ports
-
-proc pin {net layer x y} {
-    box values {*}[snap [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-    label $net c $layer
-    select area label
-    port make
-    select clear
-}
 
 pin vss m1 [expr {$width / 2}] $y_ptap_bottom
 pin vdd m2 [expr {$width / 2}] $track(chan_t1,vdd)
@@ -383,8 +310,5 @@ pin degen m2 [term_x xfb S] $track(chan_d,degen)
 pin nbias m2 [term_x xpn D] $track(chan_p,nbias)
 pin itest m2 [term_x xpt D] $track(chan_p,itest)
 
-select top cell
-puts "rhiba_bias: [box values]"
-writeall force
-gds write ../../gds/rhiba_bias.gds
+finish rhiba_bias
 quit -noprompt

@@ -1,0 +1,91 @@
+# drawing procedures of the amplifier and bias layouts, sourced from the project root
+
+# a stale cell on disk with a generated name would be loaded in place of the new one
+proc open_cell {name} {
+    file mkdir build/mag/$name build/gds
+    foreach stale [glob -nocomplain build/mag/$name/*.mag] {file delete $stale}
+    cd build/mag/$name
+    units microns
+    load $name -silent
+}
+
+# every coordinate goes to the 5 nm grid, since a box edge that falls off the grid is truncated
+proc snap {args} {
+    lmap value $args {expr {round($value * 200) / 200.0}}
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values {*}[snap $x0 $y0 $x1 $y1]
+    paint $layer
+}
+
+# the kit's via procedures read the box in internal units
+proc via {level x y {half 0.1}} {
+    box values {*}[snap [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    units internal
+    sg13g2::via${level}_draw
+    units microns
+}
+
+proc ptap {x0 y0 x1 y1} {
+    box values {*}[snap $x0 $y0 $x1 $y1]
+    sg13g2::subconn_draw
+}
+
+proc ntap {x0 y0 x1 y1} {
+    rect nsc $x0 $y0 $x1 $y1
+    rect nsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
+    rect m1 $x0 $y0 $x1 $y1
+}
+
+# a point where a net leaves its metal2 trunk
+proc tap {channel net x} {
+    global taps
+    lappend taps($channel,$net) $x
+}
+
+# metal3 risers join each net's trunks, and each trunk spans its taps; half_width widens a
+# riser (by net) or a trunk (by channel,net), and riser_end reaches a riser to one more level
+proc trunks {} {
+    global riser track taps half_width riser_end
+    foreach net [lsort [array names riser]] {
+        set ys {}
+        foreach key [lsort [array names track *,$net]] {
+            set y $track($key)
+            lappend ys $y
+            tap [lindex [split $key ,] 0] $net $riser($net)
+            via 2 $riser($net) $y
+        }
+        if {[info exists riser_end($net)]} {
+            lappend ys $riser_end($net)
+        }
+        set ys [lsort -real $ys]
+        set half [expr {[info exists half_width($net)] ? $half_width($net) : 0.15}]
+        if {[llength $ys] > 1} {
+            rect m3 [expr {$riser($net) - $half}] [expr {[lindex $ys 0] - 0.15}] \
+                [expr {$riser($net) + $half}] [expr {[lindex $ys end] + 0.15}]
+        }
+    }
+    foreach key [lsort [array names taps]] {
+        set xs [lsort -real $taps($key)]
+        set y $track($key)
+        set half [expr {[info exists half_width($key)] ? $half_width($key) : 0.15}]
+        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]
+    }
+}
+
+proc pin {net layer x y {half 0.1}} {
+    box values {*}[snap [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+# the top cell to both views
+proc finish {name} {
+    select top cell
+    puts "$name: [box values]"
+    writeall force
+    gds write ../../gds/$name.gds
+}
