@@ -23,6 +23,8 @@ itg tgout 0 10u
 * a copy of the load, to show that it is 10 pF or 12 pF at this corner
 vloadcopy loadcopy 0 dc {vcm} ac 1
 xloadcopy loadcopy vdd 0 rhiba_load
+* the closed loop's operating point is found from out at the input level
+.nodeset v(out)={vcm}
 
 .control
 op

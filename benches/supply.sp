@@ -5,12 +5,15 @@ rhiba supply current: operating point in power-down, transient when active
 
 vsupply vdd 0 {vdd}
 vin src 0 dc 0.8
-* the operating point sees pd high, the transient starts active
-vpd pdsrc 0 dc {vdd} pwl(0 0 1 0)
+* both operating points see pd high, and the transient releases it at 100 ns, because the
+* operating point of the active buffer does not converge at every crossing
+vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
+* the closed loop's operating point is found from out at the input level
+.nodeset v(out)=0.8
 
 .control
 op

@@ -13,6 +13,8 @@ xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 xload out vdd 0 rhiba_load
 .ic v(out)={start*vdd}
+* the closed loop's operating point is found from out at the input level
+.nodeset v(out)=0.8
 
 .control
 save v(out) v(inp)

@@ -143,11 +143,16 @@ release.
      - row injector: 7.2 pA at fast, extracted
      - yes
    * - E1
-     - On the extracted netlists at slow the default sparse solver failed operating points in the
-       closed loop and in power-down, and the settle run fell back to a transient operating point.
+     - On the extracted netlists the default sparse solver failed operating points in the closed
+       loop and in power-down at slow, and at the crossings (ss with best-case passives, ff cold
+       at high supply, code 0 at slow) the operating points with out pinned at vss and the live
+       ones at code 0 fell back to a transient operating point. One pd figure read 118 uA because
+       that fallback solved the circuit with pd low.
      - benches not starting where they claim
-     - KLU solver, rshunt 1e11 Ohm (3 nA of the pd figure), transients started in power-down with
-       out pinned, the 0.85 V operating point reached by a dc sweep. The noise deck returns to the
-       sparse solver, which ngspice's .noise needs, and fails when its operating point is not live.
-     - every bench of the whole-buffer configuration, with no transient-fallback note
+     - KLU solver, abstol 1e-11 A, rshunt 1e11 Ohm (3 nA of the pd figure), .nodeset of out at the
+       input level in every closed-loop bench, transients started in power-down with out pinned,
+       the 0.85 V operating point reached by a dc sweep. The noise deck returns to the sparse
+       solver, which ngspice's .noise needs, and fails when its operating point is not live.
+     - every bench of the whole-buffer configuration and of make crossings, with no
+       transient-fallback note
      - yes

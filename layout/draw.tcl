@@ -44,6 +44,16 @@ proc tap {channel net x} {
     lappend taps($channel,$net) $x
 }
 
+# metal1 at x from a terminal edge at y = from to a trunk, with the via on the trunk
+proc drop {x from channel net} {
+    global track
+    set y $track($channel,$net)
+    set to [expr {$y > $from ? $y + 0.15 : $y - 0.15}]
+    rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
+    via 1 $x $y
+    tap $channel $net $x
+}
+
 # metal3 risers join each net's trunks, and each trunk spans its taps; half_width widens a
 # riser (by net) or a trunk (by channel,net), and riser_end reaches a riser to one more level
 proc trunks {} {

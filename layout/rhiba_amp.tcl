@@ -73,13 +73,8 @@ proc channel {name base nets} {
 proc wire {name k channel net} {
     global dev track
     lassign $dev($name) x0 y0 x1 y1
-    set x [strip $name $k]
     set y $track($channel,$net)
-    set from [expr {$y < $y0 ? $y1 - 0.44 : $y0 + 0.44}]
-    set to [expr {$y > $from ? $y + 0.15 : $y - 0.15}]
-    rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
-    via 1 $x $y
-    tap $channel $net $x
+    drop [strip $name $k] [expr {$y < $y0 ? $y1 - 0.44 : $y0 + 0.44}] $channel $net
 }
 
 # every other strip to one net, starting with strip 0
@@ -100,11 +95,7 @@ proc gate {name channel net {x ""}} {
         set x [expr {($x0 + $x1) / 2.0}]
     }
     set y $track($channel,$net)
-    set from [expr {$y > $y1 ? $y1 - 0.2 : $y0 + 0.2}]
-    set to [expr {$y > $from ? $y + 0.15 : $y - 0.15}]
-    rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
-    via 1 $x $y
-    tap $channel $net $x
+    drop $x [expr {$y > $y1 ? $y1 - 0.2 : $y0 + 0.2}] $channel $net
 }
 
 # metal1 from a strip straight onto a tap strip

@@ -56,17 +56,13 @@ proc channel {name base nets} {
 proc wire {name term channel net} {
     global dev track
     lassign $dev($name) x0 y0 x1 y1
-    set x [term_x $name $term]
     set y $track($channel,$net)
     if {$term eq "G"} {
         set from [expr {$y > $y1 ? $y1 - 0.2 : $y0 + 0.2}]
     } else {
         set from [expr {$y < $y0 ? $y1 - 0.44 : $y0 + 0.44}]
     }
-    set to [expr {$y > $from ? $y + 0.15 : $y - 0.15}]
-    rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
-    via 1 $x $y
-    tap $channel $net $x
+    drop [term_x $name $term] $from $channel $net
 }
 
 # metal1 from a terminal straight onto a tap strip

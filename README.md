@@ -21,46 +21,71 @@ The output is sensed at the load through its own pin (sense), so the loop is clo
 
 ## Results
 
-All figures below come from `signoff run signoff/rhiba.toml` on the schematics of this release (build/signoff/rhiba/spec/table.md of that run). They are transistor-level simulations of the three blocks with junction areas and estimated wire loads; no block is drawn or extracted yet. Each figure is the worst over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case rppd and MIM) and fast (ff, 1.32 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed, at code 1000b unless the row says otherwise.
+All figures below come from `signoff run signoff/rhiba.toml` on this release (build/signoff/rhiba/spec/table.md of that run). The three leaf blocks are drawn, and every row runs on their extracted netlists (capacitance only, from `signoff extract`), joined by the top-level wiring of spice/rhiba.spice. That wiring is not drawn, so its estimated wire loads between the blocks (15 to 30 fF a net) stay. Each figure is the worst over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case rppd and MIM) and fast (ff, 1.32 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed, at code 1000b unless the row says otherwise.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| cycle_typ, error 400 ns after a step 3 us after release | at most 100 uV | 0.5 uV | typ |
-| cycle, the same at every corner | at most 100 uV | 0.7 uV | fast |
-| gain, open loop at vcm 0.75 and 0.85 V | at least 60 dB | 63.6 dB | slow, vcm 0.85 V |
-| pm, unity gain, 10 and 12 pF | at least 55 deg | 71.0 deg | fast, 12 pF |
-| settle, 100 mV step to 0.1% | at most 400 ns | 170 ns | slow, 10 pF |
-| wake, within 1 mV after release | at most 3 us | 1.08 us | slow |
-| startup, within 1 mV after the supply ramp | at most 3 us | 0.64 us | slow |
-| trim, reference after trim at 27 C, 1.2 V | within 5% | -0.46% | fast |
-| trim_mismatch, 10 samples | within 5% | +1.98% | typ |
-| pd, power-down supply current | at most 200 nA | 51 nA | fast |
-| power, active | at most 200 uW | 154 uW | typ |
-| offset sigma, 30 samples (stretch) | at most 3 mV | 1.21 mV | typ |
-| noise at 100 kHz, estimated from .noise (stretch) | at most 40 nV/rtHz | 34.5 nV/rtHz | fast |
-| untrimmed reference at code 1000b (reported) | none | -12.1% to +15.4% | slow, fast |
-| drift after trim over -20 to 85 C and 1.08 to 1.32 V (reported) | none | -20.7% to +29.8% | slow, cold; slow, hot |
-| model, 0.1% settling of the model against transistors | within 20% | not measured | the model is not built |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| cycle_typ, error 400 ns after a step 3 us after release | at most 100 uV | 6 uV | typ | extracted |
+| cycle, the same at every corner | at most 100 uV | 11.2 uV | slow | extracted |
+| gain, open loop at vcm 0.75 and 0.85 V | at least 60 dB | 72.8 dB | slow, vcm 0.85 V | extracted |
+| gain_hot, the same at 85 C and 1.08 V at every process corner | at least 60 dB | 67.0 dB | ff, vcm 0.85 V | extracted |
+| pm, unity gain, 10 and 12 pF | at least 55 deg | 64.4 deg | fast, 12 pF | extracted |
+| settle, 100 mV step to 0.1% | at most 400 ns | 194 ns | slow, 10 pF | extracted |
+| wake, within 1 mV after release | at most 3 us | 1.30 us | slow | extracted |
+| startup, within 1 mV after the supply ramp | at most 3 us | 0.65 us | slow | extracted |
+| trim, reference after trim at 27 C, 1.2 V | within 5% | -0.45% | fast | extracted |
+| trim_mismatch, 10 samples | within 5% | -2.22% | typ | extracted |
+| pd, power-down supply current | at most 200 nA | 85 nA | fast | extracted |
+| power, active | at most 200 uW | 148 uW | typ | extracted |
+| offset sigma, 30 samples (stretch) | at most 3 mV | 1.02 mV | typ | extracted |
+| noise at 100 kHz, estimated from .noise (stretch) | at most 40 nV/rtHz | 32.3 nV/rtHz | fast | extracted |
+| untrimmed reference at code 1000b (reported) | none | -12.1% to +15.4% | slow, fast | extracted |
+| drift after trim over -20 to 85 C and 1.08 to 1.32 V (reported) | none | -20.7% to +29.8% | slow, cold; slow, hot | extracted |
+| model, 0.1% settling of the model against transistors | within 20% | not measured | the model is not built | |
 
-The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.40 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.68% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code), Rz within 3% of R/8 at every code (1.15% worst, at slow) and the start-up injector under 20 nA once the bias runs (5.5 fA at fast).
+The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.19 mV worst), the output within 10 mV of its intended rail when power-down is released in the wake and cycle runs (0.95 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.69% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code), Rz within 3% of R/8 at every code (1.15% worst, at slow) and the start-up injector under 20 nA once the bias runs (7.2 pA at fast, mostly the drain junction's leakage).
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off; this release ends SIGNOFF OPEN, with the open items in signoff/pending.
 
+## Layout
+
+Each leaf block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, MA sits in common centroid with the four MB units, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. Every port is labelled on metal in the top cell.
+
+| Block | Area | Wiring capacitance | Own row on the extracted block | Worst |
+|---|---|---|---|---|
+| rhiba_amp | 11332 um2 | 405 fF | open-loop gain with 10 pF and Rz on out, at least 60 dB | 71.0 dB, slow, vcm 0.85 V |
+| rhiba_bias | 2573 um2 | 156 fF | test-pin current at code 1000b, 2.4 to 7.2 uA | 2.76 uA, slow |
+| rhiba_trim | 12315 um2 | 1075 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
+
+Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block, with no marker on any of the three.
+
 ## Use
 
-    make typ        # whole buffer, schematic, typical corner: cycle, loop, settle, wake and supply
-    make test       # Tcl tests, then signoff run on each configuration in signoff/, then the open items
+    make typ        # whole buffer, typical corner: cycle, loop, settle, wake and supply
+    make test       # Tcl tests, layouts and their rules, then signoff run on each configuration in signoff/, then the open items
 
-`make corners` runs every bench at every corner with the mismatch samples, and `make trim CORNER=slow` runs the trim procedure at one corner at 27 C and 1.2 V and prints the chosen code and the residual error. `make layout`, `make pex`, `make model` and `make datasheet` stop with a message naming what is not built yet.
+| Target | Does |
+|---|---|
+| `make layout` | runs the layout scripts in Magic, in batch, into build/gds/CELL.gds |
+| `make pex` | extracts the three blocks with `signoff extract` and prints each one's wiring capacitance |
+| `make rules` | measures LU.b and the wide-metal spacing rules on each block |
+| `make corners` | every row at every corner, with the mismatch samples |
+| `make trim CORNER=slow` | the trim procedure at one corner at 27 C and 1.2 V, with the chosen code and the residual error |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at codes 0 and 15, written to doc/crossings.md |
+| `make tolerance` | settle, cycle and wake at reltol 1e-6 at typ and slow, written to doc/tolerance.md |
+
+The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/. `make model` and `make datasheet` stop with a message naming what is not built yet.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 PDK under PDK_ROOT | sg13_lv MOS, rppd and cap_cmim models |
+| IHP SG13G2 PDK under PDK_ROOT | sg13_lv MOS, rppd and cap_cmim models, Magic device generators, DRC and LVS decks |
 | ngspice 45 with OSDI | every bench |
 | signoff | the sign-off command: runs the benches at every corner and holds each figure to the specification; only SIGNOFF PASS is signed off |
-| tclsh with tcltest | trim procedure, command benches and tests |
+| tclsh with tcltest | trim procedure, command benches, sweep reports and tests |
+| Magic 8.3 | layout scripts |
+| KLayout, with its Python module | the rule script, the EXTBlock step of the trim layout, the rule tests' layouts |
 | GNU make | targets above |
 
 ## Folders
@@ -68,10 +93,13 @@ The constant-gm reference rises with temperature as the mobility falls, which is
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit per block (rhiba_bias, rhiba_trim, rhiba_amp) and the top-level wiring rhiba |
+| layout/ | one Magic Tcl script per drawn block, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
+| rules/ | the KLayout script of LU.b and the wide-metal spacing rules |
+| sweeps/ | configurations of the crossing and tolerance runs and the Tcl script that writes their reports |
 | benches/ | ngspice decks, the bench fixture and the Tcl command benches trim and drift |
 | trim/ | the trim procedure, product code used by the production tester and by the trim and drift benches |
-| tests/ | tcltest cases of the trim procedure, with their inputs in tests/cases and planted faults in tests/faults |
+| tests/ | tcltest cases of the trim procedure, the rule script and the sweep report, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| doc/ | design review table, notes on design failures, and the generated crossing and tolerance reports |
 
 The block subcircuits had their repeated instance lines (mirror units, feet, resistor cells) typed out by short sizing scripts during the first cut; the files are edited by hand since, and the scripts are not part of the project.
