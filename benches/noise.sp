@@ -13,8 +13,6 @@ xload out vdd 0 rhiba_load
 .nodeset v(out)=0.8
 
 .control
-* ngspice's .noise does not run with the KLU solver that the other benches use
-option sparse
 op
 let live = abs(v(out) - v(inp))*1e3
 noise v(out) vin lin 1 100k 100k

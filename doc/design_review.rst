@@ -82,8 +82,8 @@ release.
      - Default reltol of 1e-3 allows about 850 uV of node error against a 100 uV band.
      - risks settle, cycle, wake, model
      - reltol 1e-5 and 1 ns maximum step in the settle, cycle and wake decks.
-     - one run at reltol 1e-6 outside CI
-     - no
+     - one run at reltol 1e-6 outside CI (make tolerance), at typ and slow on the extracted netlists
+     - yes: every settle, cycle and wake figure moved by 0.61% or less
    * - R10
      - I goes as 1/R^2 with R linear in the code, so steps grow towards the top code and ff with
        worst-case rppd needs nearly the top code.
@@ -92,8 +92,8 @@ release.
        1.36 of the code 1000b current. With 5% steps a linear string reaches at most 0.732 to
        1.376, so the planned 0.70 is not reachable; the untrimmed spread at the CI corners
        (-12.1% to +15.4%) is inside the range. A residual above 5% is a failed part.
-     - trim row and row trim_step at each corner; crossing runs at 27 C
-     - trim and trim_step yes; crossing runs no
+     - trim row and row trim_step at each corner; crossing runs at 27 C (make crossings)
+     - yes: -0.97% for ss with best-case rppd, +1.50% for ff with worst-case rppd, extracted
    * - D1
      - A buffer whose bias never starts keeps its output still, so a final value taken from the
        end of its own transient makes wake_us, ready_us and error_uv pass.
@@ -143,16 +143,16 @@ release.
      - row injector: 7.2 pA at fast, extracted
      - yes
    * - E1
-     - On the extracted netlists the default sparse solver failed operating points in the closed
-       loop and in power-down at slow, and at the crossings (ss with best-case passives, ff cold
-       at high supply, code 0 at slow) the operating points with out pinned at vss and the live
-       ones at code 0 fell back to a transient operating point. One pd figure read 118 uA because
-       that fallback solved the circuit with pd low.
+     - On the extracted netlists operating points failed in the closed loop and in power-down at
+       slow, and at the crossings (ss with best-case passives, ff cold at high supply, code 0 at
+       slow) with out pinned at vss and in the live state, and fell back to a transient operating
+       point. One pd figure read 118 uA because that fallback solved the circuit with pd low.
      - benches not starting where they claim
-     - KLU solver, abstol 1e-11 A, rshunt 1e11 Ohm (3 nA of the pd figure), .nodeset of out at the
+     - abstol 1e-11 A, itl1 300, rshunt 1e11 Ohm (3 nA of the pd figure), .nodeset of out at the
        input level in every closed-loop bench, transients started in power-down with out pinned,
-       the 0.85 V operating point reached by a dc sweep. The noise deck returns to the sparse
-       solver, which ngspice's .noise needs, and fails when its operating point is not live.
-     - every bench of the whole-buffer configuration and of make crossings, with no
+       the 0.85 V operating point reached by a dc sweep, and the default sparse solver, which
+       converged every case where KLU still fell back. The noise deck fails its figure when its
+       operating point is not live.
+     - every bench of the whole-buffer configuration and all 132 runs of make crossings, with no
        transient-fallback note
      - yes

@@ -181,7 +181,11 @@ proc report::crossings {configuration values_path output run} {
                 incr missed
             }
             incr count
-            append text "| [dict get $value where] | [dict get $value value] | $status | [dict get $value netlist] |\n"
+            set shown [dict get $value value]
+            if {[string is double -strict $shown]} {
+                set shown [format %.6g $shown]
+            }
+            append text "| [dict get $value where] | $shown | $status | [dict get $value netlist] |\n"
         }
     }
     set text [string map [list "not edited by hand.\n" "not edited by hand.\n$count figures, $missed of them missed or not measured.\n"] $text]

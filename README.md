@@ -32,7 +32,7 @@ All figures below come from `signoff run signoff/rhiba.toml` on this release (bu
 | pm, unity gain, 10 and 12 pF | at least 55 deg | 64.4 deg | fast, 12 pF | extracted |
 | settle, 100 mV step to 0.1% | at most 400 ns | 194 ns | slow, 10 pF | extracted |
 | wake, within 1 mV after release | at most 3 us | 1.30 us | slow | extracted |
-| startup, within 1 mV after the supply ramp | at most 3 us | 0.65 us | slow | extracted |
+| startup, within 1 mV after the supply ramp | at most 3 us | 0.64 us | slow | extracted |
 | trim, reference after trim at 27 C, 1.2 V | within 5% | -0.45% | fast | extracted |
 | trim_mismatch, 10 samples | within 5% | -2.22% | typ | extracted |
 | pd, power-down supply current | at most 200 nA | 85 nA | fast | extracted |
@@ -44,6 +44,8 @@ All figures below come from `signoff run signoff/rhiba.toml` on this release (bu
 | model, 0.1% settling of the model against transistors | within 20% | not measured | the model is not built | |
 
 The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.19 mV worst), the output within 10 mV of its intended rail when power-down is released in the wake and cycle runs (0.95 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.69% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code), Rz within 3% of R/8 at every code (1.15% worst, at slow) and the start-up injector under 20 nA once the bias runs (7.2 pA at fast, mostly the drain junction's leakage).
+
+Outside CI, `make crossings` ran each block's shortest bench at five crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V) and at codes 0 and 15, 132 runs on the extracted netlists. All 252 figures are met. The least margins there are 61.9 deg of phase margin (ff cold at 1.32 V, 12 pF), 65.3 dB of gain (ss hot at 1.08 V, code 15), 236 ns of settling and 1.44 us of wake-up (slow, code 0) and 97 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again at reltol 1e-6 at typ and slow, and no figure moved by more than 0.61% (doc/tolerance.md).
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off; this release ends SIGNOFF OPEN, with the open items in signoff/pending.
 

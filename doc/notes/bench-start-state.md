@@ -8,10 +8,14 @@ Fix: while the switch is open the sampling capacitor is held at vss by an NMOS i
 
 ## On the extracted netlists
 
-With the extracted blocks in place the same operating points failed again at slow, now in the closed loop as well (the live operating point at 0.85 V, the settle run's start), and the crossing runs found more: out pinned at vss in power-down at ss with best-case passives and at ff cold with high supply, and the live operating points at code 0 at slow. In the supply bench at ff cold with high supply the fallback solved the circuit with pd at its transient start value, low, so the power-down figure read 118 uA. The changes that brought every run to a converged start:
+With the extracted blocks in place the same operating points failed again at slow, now in the closed loop as well (the live operating point at 0.85 V, the settle run's start), and the crossing runs found more: out pinned at vss in power-down at ss with best-case passives and at ff cold with high supply, and the live operating points at code 0 at slow. In the supply bench at ff cold with high supply the fallback solved the circuit with pd at its transient start value, low, so the power-down figure read 118 uA.
 
-- The KLU solver (option klu) in place of the default sparse solver, which gave up on the closed-loop operating points at slow. ngspice's .noise does not run with KLU, so the noise deck switches back to the sparse solver, and fails its figure when out is more than 10 mV from inp.
-- abstol of 1e-11 A instead of 1e-12 A. With it the power-down operating points with out pinned converged in the wake runs that had failed, and without it the one pinned at vss at ss with best-case passives failed at reltol 1e-4 and 1e-5 alike. An error of 10 pA on the 10 pF load moves out by 4 uV in 4 us, well inside the 100 uV band.
-- A .nodeset of out at the input level in each closed-loop bench, which converged the live operating points at code 0 at slow under both solvers.
+Each failing case was run alone with one option changed at a time. No single change converged them all, and the KLU solver, which converged the first failures at slow, fell back on others that the default solver converged. The set that converged every run of the whole-buffer configuration and of `make crossings`:
+
+- abstol of 1e-11 A instead of 1e-12 A. Without it the power-down operating point with out pinned at vss at ss with best-case passives failed at reltol 1e-4 and 1e-5 alike. An error of 10 pA on the 10 pF load moves out by 4 uV in 4 us, well inside the 100 uV band.
+- itl1 of 300 instead of 100, which converged the live operating point at slow with code 0 and the switch closed.
+- A .nodeset of out at the input level in each closed-loop bench, which converged the live operating points at code 0 at slow.
 - rshunt of 1e11 Ohm instead of 1e12. A shunt of 1e10 Ohm adds about 37 nA to the power-down current at fast and was rejected; 1e11 Ohm adds about 3 nA (85 nA against 81.6 nA at 1e12 Ohm, pd bench at fast).
-- Every transient starts in power-down with out pinned, including the settle run (pinned at its first input, 0.75 V), and the live operating point at 0.85 V is reached by a dc sweep from 0.75 V rather than solved fresh.
+- Every transient starts in power-down with out pinned, including the settle run (pinned at its first input, 0.75 V) and the supply run, and the live operating point at 0.85 V is reached by a dc sweep from 0.75 V rather than solved fresh.
+
+The noise deck also fails its figure when out is more than 10 mV from inp, since a noise density at a dead operating point is no figure.
