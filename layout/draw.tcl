@@ -54,6 +54,28 @@ proc drop {x from channel net} {
     tap $channel $net $x
 }
 
+# a dummy's gate, drains and sources joined on its gate side, and run out sideways to x if given
+proc strap {name top {x ""}} {
+    global dev
+    lassign $dev($name) x0 y0 x1 y1
+    if {$top} {
+        set ya [expr {$y1 - 0.54}]
+        set yb [expr {$y1 - 0.07}]
+    } else {
+        set ya [expr {$y0 + 0.07}]
+        set yb [expr {$y0 + 0.54}]
+    }
+    rect m1 [expr {$x0 + 0.02}] $ya [expr {$x1 - 0.02}] $yb
+    if {$x eq ""} {
+        return
+    }
+    if {$x < $x0} {
+        rect m1 $x [expr {$ya + 0.04}] [expr {$x0 + 0.1}] [expr {$yb - 0.03}]
+    } else {
+        rect m1 [expr {$x1 - 0.1}] [expr {$ya + 0.04}] $x [expr {$yb - 0.03}]
+    }
+}
+
 # metal3 risers join each net's trunks, and each trunk spans its taps; half_width widens a
 # riser (by net) or a trunk (by channel,net), and riser_end reaches a riser to one more level
 proc trunks {} {

@@ -116,23 +116,7 @@ proc rails {name y} {
 # a dummy has gate, drains and sources joined on its gate side, and either runs out
 # sideways to the ring at x or drops one strip onto the tap strip at y
 proc dummy {name gates {x ""} {y ""}} {
-    global dev
-    lassign $dev($name) x0 y0 x1 y1
-    if {$gates eq "up"} {
-        set ya [expr {$y1 - 0.54}]
-        set yb [expr {$y1 - 0.07}]
-    } else {
-        set ya [expr {$y0 + 0.07}]
-        set yb [expr {$y0 + 0.54}]
-    }
-    rect m1 [expr {$x0 + 0.02}] $ya [expr {$x1 - 0.02}] $yb
-    if {$x ne ""} {
-        if {$x < $x0} {
-            rect m1 $x [expr {$ya + 0.04}] [expr {$x0 + 0.1}] [expr {$yb - 0.03}]
-        } else {
-            rect m1 [expr {$x1 - 0.1}] [expr {$ya + 0.04}] $x [expr {$yb - 0.03}]
-        }
-    }
+    strap $name [expr {$gates eq "up"}] $x
     if {$y ne ""} {
         rail $name 0 $y
     }

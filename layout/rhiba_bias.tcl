@@ -83,21 +83,7 @@ proc join_gates {name} {
 
 # a dummy has gate, drain and source joined at its gate side and run out to the ring
 proc dummy {name side ring} {
-    global dev
-    lassign $dev($name) x0 y0 x1 y1
-    if {$side eq "top"} {
-        set ya [expr {$y1 - 0.54}]
-        set yb [expr {$y1 - 0.07}]
-    } else {
-        set ya [expr {$y0 + 0.07}]
-        set yb [expr {$y0 + 0.54}]
-    }
-    rect m1 [expr {$x0 + 0.02}] $ya [expr {$x1 - 0.02}] $yb
-    if {$ring < $x0} {
-        rect m1 $ring [expr {$ya + 0.04}] [expr {$x0 + 0.1}] [expr {$yb - 0.03}]
-    } else {
-        rect m1 [expr {$x1 - 0.1}] [expr {$ya + 0.04}] $ring [expr {$yb - 0.03}]
-    }
+    strap $name [expr {$side eq "top"}] $ring
 }
 
 # floorplan
