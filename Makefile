@@ -35,17 +35,16 @@ signoff:
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-# magic exits 0 even when a script stops on an error, so the file itself is checked
+# magic exits 0 even when a script stops on an error, so the file itself is checked; a block
+# with a post-step (the trim array's EXTBlock) runs it on the written GDS
 build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds && rm -f $@
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	@test -s $@ || (cat build/$*.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
+	@if [ -f layout/$*_extblock.py ]; then echo "$(PYTHON_EXE) layout/$*_extblock.py $@"; \
+		$(PYTHON_EXE) layout/$*_extblock.py $@ || exit 1; fi
 
-build/gds/rhiba_trim.gds: layout/rhiba_trim.tcl layout/rhiba_trim_extblock.py
-	@mkdir -p build/gds && rm -f $@
-	$(MAGIC) $< > build/rhiba_trim.magic.log 2>&1 || (cat build/rhiba_trim.magic.log; exit 1)
-	@test -s $@ || (cat build/rhiba_trim.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
-	$(PYTHON_EXE) layout/rhiba_trim_extblock.py $@
+build/gds/rhiba_trim.gds: layout/rhiba_trim_extblock.py
 
 pex: layout
 	@for cell in $(DRAWN); do \

@@ -15,12 +15,13 @@ xload out vdd 0 rhiba_load
 .control
 op
 let live = abs(v(out) - v(inp))*1e3
+set live = "$&live"
 noise v(out) vin lin 1 100k 100k
 setplot noise1
 let density = inoise_spectrum*1e9
 * a noise figure at a dead operating point is no figure
-if op1.live > 10
-  echo "operating point is not live: out is $&op1.live mV from inp"
+if $live > 10
+  echo "operating point is not live: out is $live mV from inp"
   let density = 1e6
 end
 echo "noise_nv = $&density"
