@@ -77,9 +77,26 @@ model:
 	@echo "make model: the real-number model and its parameter fit are not built yet" >&2
 	@exit 1
 
-datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet" >&2
-	@exit 1
+DATASHEET_BENCHES := step bode wakeup psrr density codes drift
+DATASHEET_SIM := signoff sim sweeps/datasheet.toml $(DATASHEET_BENCHES) --corner typ,slow,fast --out build/signoff/datasheet
+DATASHEET_JOBS ?= 3
+
+# the CI run and the block runs are made only where their reports are missing; an open or failed
+# run still has figures, and the datasheet prints them with its verdict
+datasheet: layout
+	@command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing" >&2; exit 1; }
+	@for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+		name=$$(basename $$config .toml); \
+		[ -s build/signoff/$$name/report.json ] && continue; \
+		echo "signoff run $$config"; \
+		status=0; signoff run $$config > build/$$name.signoff.log 2>&1 || status=$$?; \
+		tail -n 1 build/$$name.signoff.log; \
+		[ $$status -le 1 ] || exit $$status; \
+	done
+	@echo "$(DATASHEET_SIM)"
+	@$(DATASHEET_SIM) -j $(DATASHEET_JOBS) > build/datasheet.sim.log 2>&1 || { tail -n 20 build/datasheet.sim.log; exit 1; }
+	PYTHON_EXE=$(PYTHON_EXE) PDK_ROOT=$(PDK_ROOT) tclsh datasheet/generate.tcl "$(DATASHEET_SIM)"
 
 clean:
 	rm -rf build spec

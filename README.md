@@ -75,8 +75,11 @@ Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with
 | `make trim CORNER=slow` | the trim procedure at one corner at 27 C and 1.2 V, with the chosen code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at codes 0 and 15, written to doc/crossings.md |
 | `make tolerance` | settle, cycle and wake at reltol 1e-6 at typ and slow, written to doc/tolerance.md |
+| `make datasheet` | doc/datasheet.md and its plots in doc/plots, from the CI run, the block runs and the curves of sweeps/datasheet.toml |
 
-The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/. `make model` and `make datasheet` stop with a message naming what is not built yet.
+The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/. `make model` stops with a message naming what is not built yet.
+
+`make datasheet` runs `signoff run` on signoff/rhiba.toml and on each block's configuration where its report is missing, then the curve benches of sweeps/datasheet.toml at typ, slow and fast through `signoff sim` (36 runs, three at a time), and writes doc/datasheet.md with its plots. The plots are drawn by gnuplot, which the target installs from Debian (gnuplot-nox) where it is missing, and the layout pictures by KLayout's Python module.
 
 ## Tools
 
@@ -88,6 +91,7 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | tclsh with tcltest | trim procedure, command benches, sweep reports and tests |
 | Magic 8.3 | layout scripts |
 | KLayout, with its Python module | the rule script, the EXTBlock step of the trim layout, the rule tests' layouts |
+| gnuplot | the datasheet's plots |
 | GNU make | targets above |
 
 ## Folders
@@ -97,11 +101,12 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | spice/ | one SPICE subcircuit per block (rhiba_bias, rhiba_trim, rhiba_amp) and the top-level wiring rhiba |
 | layout/ | one Magic Tcl script per drawn block, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
 | rules/ | the KLayout script of LU.b and the wide-metal spacing rules |
-| sweeps/ | configurations of the crossing and tolerance runs and the Tcl script that writes their reports |
+| sweeps/ | configurations of the crossing, tolerance and datasheet runs and the Tcl script that writes the crossing and tolerance reports |
+| datasheet/ | the datasheet generator, its data reader and the layout renderer |
 | benches/ | ngspice decks, the bench fixture and the Tcl command benches trim and drift |
 | trim/ | the trim procedure, product code used by the production tester and by the trim and drift benches |
-| tests/ | tcltest cases of the trim procedure, the rule script and the sweep report, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
+| tests/ | tcltest cases of the trim procedure, the rule script, the sweep report and the datasheet's data reader, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table, notes on design failures, and the generated crossing and tolerance reports |
+| doc/ | design review table, notes on design failures, the generated crossing and tolerance reports, and the generated datasheet with its plots |
 
 The block subcircuits had their repeated instance lines (mirror units, feet, resistor cells) typed out by short sizing scripts during the first cut; the files are edited by hand since, and the scripts are not part of the project.
