@@ -1,5 +1,5 @@
 namespace eval text {
-    # parameter and conditions of each row, in the order of the electrical characteristics
+    # electrical characteristics, parameter and conditions
     variable characteristics {
         gain {{Open-loop DC gain} {input at 0.75 and 0.85 V}}
         gain_hot {{Open-loop DC gain, hot at low supply} {85 C, 1.08 V, every process corner}}
@@ -20,7 +20,7 @@ namespace eval text {
         rz_tracking {{Rz against R/8} {every code}}
         injector {{Start-up injector current} {2.9 us after power-down is released}}
     }
-    # rows that hold the testbench to its purpose rather than the buffer to a figure
+    # rows of the summary alone
     variable bench_rows {
         cycle_typ {Error 400 ns after a step, typ corner}
         cycle_live {Output at the input, end of the duty-cycle run}
