@@ -73,9 +73,13 @@ crossings tolerance: layout
 		"signoff run sweeps/$@.toml --only spec" || exit 1; \
 	[ $$status -le 1 ] || exit $$status
 
-model:
-	@echo "make model: the real-number model and its parameter fit are not built yet" >&2
-	@exit 1
+# the fit on the extracted blocks and the model's run at one corner, with the fitted parameters
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@for file in build/signoff/rhiba.sim.model/spec/model/$(CORNER)_*/parameters.txt; do \
+		[ -s $$file ] || { echo "make model: no parameters written at $(CORNER)" >&2; exit 1; }; \
+		echo "$$file:"; cat $$file; \
+	done
 
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet" >&2

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of rhiba was reviewed by reading before any circuit was simulated, and a second reading
-added two cases (D1 and D2). Runs of the landed design outside CI found four more (F1 to F4), and
-the extracted netlists a fifth (E1). Each finding below names the case that fails, how bad it is,
+added two cases (D1 and D2). Runs of the landed design outside CI found four more (F1 to F4), the
+extracted netlists a fifth (E1), and the fit of the real-number model a sixth (M1). Each finding below names the case that fails, how bad it is,
 the fix taken and the run that shows it. The last column says whether that run exists in this
 release.
 
@@ -155,4 +155,15 @@ release.
        operating point is not live.
      - every bench of the whole-buffer configuration and all 132 runs of make crossings, with no
        transient-fallback note
+     - yes
+   * - M1
+     - The 0.1% settling times of the two edges of the 100 mV step differed by up to 73% (89 and
+       154 ns at typ with 12 pF, extracted), because a tail of about 0.1% of the step, decaying
+       over about 100 ns, sat at the edge of the band. A step at out reached nbias through the
+       gates of the tail and sink units. No single-pole model agrees with both edges within 20%.
+     - breaks model
+     - 2.4 pF of cap_cmim from nbias to vss in rhiba_amp, three units drawn above the Miller
+       capacitor. The tail falls to about 0.04% and the edges to 88.8 to 172.8 ns; wake-up at
+       slow grows from 1.30 to 1.68 us.
+     - row model: -13.2% to +11.7%, extracted
      - yes

@@ -402,6 +402,38 @@ via 5 $x_stack $y_stack 0.5
 rect m6 [expr {$x_stack - 1.0}] [expr {$y_stack - 1.0}] [expr {$x_stack + 1.0}] [expr {$cy0 + 1.0}]
 rect m6 [expr {$x_stack - 1.0}] [expr {$cy0 - 1.0}] $cx0 [expr {$cy0 + 1.0}]
 
+# nbias decoupling, a row of three units above the array from the left edge, bottom plates (vss)
+# in their own metal5
+set x_decap 1.0
+set y_decap [expr {$y_cap + 2 * $cap_pitch}]
+foreach {name i} {xcn1 0 xcn2 1 xcn3 2} {
+    set x [expr {$x_decap + $i * $cap_pitch}]
+    box values {*}[snap $x $y_decap $x $y_decap]
+    magic::gencell sg13g2::cap_cmim $name w 23.1 l 23.1
+}
+set y_decap_mid [expr {$y_decap + 12.15}]
+set x_decap_right [expr {$x_decap + 2 * $cap_pitch + 24.3}]
+
+# vss from the right edge of the substrate ring up a metal4 riser to the bottom plates
+set x_vss [expr {$width - 0.5}]
+set y_vss [expr {$y_ptap_top - 1.0}]
+via 1 $x_vss $y_vss 0.2
+via 2 $x_vss $y_vss 0.2
+via 3 $x_vss $y_vss 0.5
+rect m4 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.5}] [expr {$x_vss + 0.5}] [expr {$y_decap_mid + 0.5}]
+via 4 $x_vss $y_decap_mid 0.5
+rect m5 $x_decap $y_decap [expr {$x_vss + 0.5}] [expr {$y_decap + 24.3}]
+
+# nbias from its trunk up a via stack to a topmetal1 bar over the top plates
+set x_nbias [expr {$x_decap_right + 3.0}]
+tap chan_2 nbias $x_nbias
+via 2 $x_nbias $track(chan_2,nbias)
+via 3 $x_nbias $track(chan_2,nbias) 0.5
+via 4 $x_nbias $track(chan_2,nbias) 0.5
+via 5 $x_nbias $track(chan_2,nbias) 0.5
+rect m6 [expr {$x_nbias - 1.0}] [expr {$track(chan_2,nbias) - 1.0}] [expr {$x_nbias + 1.0}] [expr {$y_decap_mid + 1.0}]
+rect m6 [expr {$x_decap + 11.15}] [expr {$y_decap_mid - 1.0}] [expr {$x_nbias + 1.0}] [expr {$y_decap_mid + 1.0}]
+
 # risers and trunks, out wider where it runs alone
 set half_width(out) 0.3
 set half_width(chan_c,out) 0.3

@@ -117,6 +117,12 @@ xcc2 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
 xcc3 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
 xcc4 stage1 comp cap_cmim w=23.1u l=23.1u $ 0.8 pF, 3.2 pF in all for 8 MHz
 
+* nbias decoupling: without it a step at out reached nbias through the tail and sink gates and
+* left a tail of about 0.1 percent of the step that decayed over 100 ns
+xcn1 nbias vss cap_cmim w=23.1u l=23.1u $ 0.8 pF, 2.4 pF in all
+xcn2 nbias vss cap_cmim w=23.1u l=23.1u $ 0.8 pF, 2.4 pF in all
+xcn3 nbias vss cap_cmim w=23.1u l=23.1u $ 0.8 pF, 2.4 pF in all
+
 * power-down clamps
 xmc1 stage1 pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds m6 off, small for low load
 xmc2 mirror pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds m3, m4 and m9 off, small for low load

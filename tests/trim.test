@@ -121,6 +121,11 @@ test deck-condition {the production condition follows the header and comes befor
         [string first ".param vdd" [trim::deck /root header.spice cells.spice {8}]]
 } -result {1 1 -1}
 
+test deck-header {the corner's header follows the fixture, so that its sampling overrides the fixture's default} -body {
+    set deck [trim::deck /root header.spice cells.spice {8}]
+    expr {[string first ".include header.spice" $deck] > [string first ".include /root/benches/fixture.spice" $deck]}
+} -result 1
+
 test deck-readings {each step is read over its last 100 ns} -body {
     set deck [trim::deck /root header.spice cells.spice {5 9}]
     regexp -all -inline -line {^meas tran pin\d .*$} $deck

@@ -1,0 +1,390 @@
+namespace eval model {
+    variable names {tau slew_rise slew_fall offset delay}
+    variable release 100e-9
+    variable edge 2e-9
+    variable stop 11e-6
+    variable wake_stop 3e-6
+    variable wake_band 1e-3
+    variable window 1e-9
+
+    # input of the fit transient, time and level: a 10 mV step each way, the settle bench's
+    # 100 mV step each way and a 200 mV step each way
+    variable sequence {
+        {0 0.8} {3e-6 0.81} {4e-6 0.8} {5e-6 0.75} {6e-6 0.85} {7e-6 0.75} {8e-6 0.7} {9e-6 0.9} {10e-6 0.7}
+    }
+    variable small {3e-6 4e-6}
+    variable main {6e-6 7e-6}
+    variable large {9e-6 10e-6}
+}
+
+proc model::number {value} {
+    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    return [regexp $pattern $value]
+}
+
+# parameter files hold "name value" lines in SI units; # starts a comment
+proc model::parse_parameters {text} {
+    variable names
+    set parameters [dict create]
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*} $line {}]]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![number [lindex $fields 1]]} {
+            error "garbled parameter line: '$line'"
+        }
+        lassign $fields name value
+        if {$name ni $names} {
+            error "unknown parameter: $name"
+        }
+        if {[dict exists $parameters $name]} {
+            error "parameter $name given twice"
+        }
+        dict set parameters $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            error "parameter $name is missing"
+        }
+    }
+    foreach name {tau slew_rise slew_fall} {
+        if {[dict get $parameters $name] <= 0} {
+            error "parameter $name must be positive: [dict get $parameters $name]"
+        }
+    }
+    if {[dict get $parameters delay] < 0} {
+        error "parameter delay must not be negative: [dict get $parameters delay]"
+    }
+    return $parameters
+}
+
+proc model::format_parameters {parameters} {
+    variable names
+    set lines {}
+    foreach name $names {
+        lappend lines [format "%s %.6e" $name [dict get $parameters $name]]
+    }
+    return [join $lines \n]\n
+}
+
+proc model::contents {name} {
+    if {![file readable $name]} {
+        error "cannot read $name"
+    }
+    set handle [open $name]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc model::write {name text} {
+    set handle [open $name w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# time and one value column of a simulator's text output, in rising time
+proc model::samples {text column} {
+    set samples {}
+    set last -Inf
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] <= $column} {
+            error "short line in simulator output: '$line'"
+        }
+        foreach field $fields {
+            if {![number $field]} {
+                error "garbled line in simulator output: '$line'"
+            }
+        }
+        set time [lindex $fields 0]
+        set value [lindex $fields $column]
+        if {$time < $last} {
+            error "time runs backwards in simulator output at $time"
+        }
+        set last $time
+        lappend samples [list [expr {double($time)}] [expr {double($value)}]]
+    }
+    if {[llength $samples] < 2} {
+        error "simulator output holds no waveform"
+    }
+    return $samples
+}
+
+# lines of a simulator's output up to a time
+proc model::head {text stop} {
+    set lines {}
+    foreach line [split $text \n] {
+        set time [lindex [regexp -inline {\S+} $line] 0]
+        if {$time eq "" || ([number $time] && $time > $stop)} break
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}
+
+proc model::value {samples time} {
+    set previous [lindex $samples 0]
+    if {$time <= [lindex $previous 0]} {
+        return [lindex $previous 1]
+    }
+    foreach sample [lrange $samples 1 end] {
+        lassign $sample now level
+        if {$now >= $time} {
+            lassign $previous before old
+            if {$now == $before} {
+                return $level
+            }
+            return [expr {$old + ($level - $old) * ($time - $before) / ($now - $before)}]
+        }
+        set previous $sample
+    }
+    return [lindex $previous 1]
+}
+
+# time from start to the last sample before stop that lies outside final +- band
+proc model::settle {samples start stop final band} {
+    if {[lindex $samples end 0] < $stop - 1e-12} {
+        error "simulator output ends at [lindex $samples end 0] s, before $stop s"
+    }
+    set outside $start
+    foreach sample $samples {
+        lassign $sample time level
+        if {$time <= $start} continue
+        if {$time > $stop} break
+        if {abs($level - $final) > $band} {
+            set outside $time
+        }
+    }
+    return [expr {$outside - $start}]
+}
+
+# steepest slope over one window between start and stop, either sign
+proc model::rate {samples start stop window} {
+    if {[lindex $samples end 0] < $stop - 1e-12} {
+        error "simulator output ends at [lindex $samples end 0] s, before $stop s"
+    }
+    set steepest 0.0
+    set ahead 0
+    set count [llength $samples]
+    foreach sample $samples {
+        lassign $sample time level
+        if {$time < $start} continue
+        set target [expr {$time + $window}]
+        if {$target > $stop} break
+        while {$ahead < $count - 1 && [lindex $samples $ahead 0] < $target} {
+            incr ahead
+        }
+        lassign [lindex $samples [expr {max($ahead - 1, 0)}]] before old
+        lassign [lindex $samples $ahead] after new
+        set later [expr {$after == $before ? $new : $old + ($new - $old) * ($target - $before) / ($after - $before)}]
+        set slope [expr {abs($later - $level) / $window}]
+        if {$slope > $steepest} {
+            set steepest $slope
+        }
+    }
+    return $steepest
+}
+
+# the pole is the single pole that settles the slower small step to 0.1 percent in the same
+# time; the slew each way is the steepest slope of the steps that way
+proc model::fit {small_times rise_rates fall_rates offset} {
+    foreach list [list $small_times $rise_rates $fall_rates] {
+        if {[llength $list] == 0} {
+            error "nothing to fit"
+        }
+        foreach value $list {
+            if {$value <= 0} {
+                error "a settling time or slope is not positive: $value"
+            }
+        }
+    }
+    return [dict create \
+        tau [expr {[tcl::mathfunc::max {*}$small_times] / log(1000.0)}] \
+        slew_rise [tcl::mathfunc::max {*}$rise_rates] \
+        slew_fall [tcl::mathfunc::max {*}$fall_rates] \
+        offset $offset]
+}
+
+# wake-up delay: what the transistors take beyond the model's own travel, at the slower start
+proc model::delay {transistor_times model_times} {
+    if {[llength $transistor_times] != [llength $model_times] || [llength $model_times] == 0} {
+        error "wake-up times do not pair"
+    }
+    set delay 0.0
+    foreach transistor $transistor_times travel $model_times {
+        set delay [expr {max($delay, $transistor - $travel)}]
+    }
+    return $delay
+}
+
+proc model::error_pct {model transistors} {
+    if {$transistors <= 0} {
+        error "transistor settling time is not positive: $transistors"
+    }
+    return [expr {($model / $transistors - 1.0) * 100.0}]
+}
+
+# ngspice deck of the fit: live operating points for the offset and the final levels, the step
+# transient from out at vss (its first microseconds are the wake-up from vss), and a wake-up
+# from vdd
+proc model::deck {root header netlist directory} {
+    variable sequence
+    variable edge
+    variable stop
+    variable wake_stop
+    variable release
+    set points {}
+    set level [lindex $sequence 0 1]
+    foreach point $sequence {
+        lassign $point time next
+        if {$time > 0} {
+            lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge}]] $next
+        } else {
+            lappend points 0 $next
+        }
+        set level $next
+    }
+    set finals {}
+    foreach point $sequence {
+        set value [lindex $point 1]
+        if {$value ni $finals} {
+            lappend finals $value
+        }
+    }
+    set lines [list "rhiba model fit: steps and wake-up on transistors" \
+        ".include $netlist" ".include $root/spice/rhiba.spice" ".include $root/benches/fixture.spice" \
+        ".include $header" \
+        ".param start=0" \
+        "vsupply vdd 0 {vdd}" \
+        "vin src 0 dc [lindex $sequence 0 1] pwl([join $points { }])" \
+        "vpd pdsrc 0 dc {vdd} pwl(0 {vdd} [format %.6g $release] {vdd} [format %.6g [expr {$release + $edge}]] 0)" \
+        "xcode c3 c2 c1 c0 0 vdd rhiba_code" \
+        "xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins" \
+        "xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba" \
+        "xload out vdd 0 rhiba_load" \
+        ".ic v(out)={start*vdd}" \
+        ".nodeset v(out)=[lindex $sequence 0 1]" \
+        ".control" \
+        "save v(out) v(inp)" \
+        "alter vpd dc=0" \
+        "op" \
+        "let offset = v(out) - v(inp)" \
+        "echo \"offset \$&offset\""]
+    # final levels by sweeps from the first level, which converges where a fresh point may not
+    set first [lindex $sequence 0 1]
+    set below [lsort -real -decreasing [lmap value $finals {expr {$value < $first ? $value : [continue]}}]]
+    set above [lsort -real -increasing [lmap value $finals {expr {$value > $first ? $value : [continue]}}]]
+    lappend lines "let final = v(out)" "echo \"final $first \$&final\""
+    foreach {direction targets} [list -0.005 $below 0.005 $above] {
+        if {[llength $targets] == 0} continue
+        lappend lines "dc vin $first [lindex $targets end] $direction"
+        set index 0
+        foreach target $targets {
+            lappend lines "meas dc final$index find v(out) at=$target" "echo \"final $target \$&final$index\""
+            incr index
+        }
+    }
+    lappend lines "reset" \
+        "* tight tolerance for the bands, set after the operating points, which converge poorly with it" \
+        "option reltol=\$&tolerance" \
+        "tran 0.25n [format %.6g $stop] 0 1n" \
+        "meas tran outstart find v(out) at=[format %.6g $release]" \
+        "echo \"start 0 \$&outstart\"" \
+        "wrdata $directory/transistors.txt v(out) v(inp)" \
+        "alterparam start=1" \
+        "reset" \
+        "option reltol=\$&tolerance" \
+        "tran 0.25n [format %.6g $wake_stop] 0 1n" \
+        "meas tran outstart find v(out) at=[format %.6g $release]" \
+        "echo \"start 1 \$&outstart\"" \
+        "wrdata $directory/wake_vdd.txt v(out) v(inp)" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# runs a deck; an error line or a transient fallback of an operating point fails the run
+proc model::spice {name} {
+    set log [file rootname $name].log
+    if {[catch {exec ngspice -b $name > $log 2>@1} message]} {
+        error "ngspice failed on $name: $message"
+    }
+    set output [contents $log]
+    if {[regexp -line {^\s*Error.*$} $output failure]} {
+        error "simulator error in $log: [string trim $failure]"
+    }
+    if {[string match "*Transient op finished*" $output]} {
+        error "an operating point converged only by the transient fallback in $log"
+    }
+    return $output
+}
+
+# figures that the deck echoes: offset, final LEVEL VALUE, start FRACTION VALUE
+proc model::collect {output} {
+    set figures [dict create finals {} starts {}]
+    if {![regexp -line {^offset (\S+)\s*$} $output all offset] || ![number $offset]} {
+        error "no offset in simulator output"
+    }
+    dict set figures offset [expr {double($offset)}]
+    foreach {all level value} [regexp -all -inline -line {^final (\S+) (\S+)\s*$} $output] {
+        if {![number $value]} {
+            error "garbled final level at $level: $value"
+        }
+        dict set figures finals $level [expr {double($value)}]
+    }
+    foreach {all fraction value} [regexp -all -inline -line {^start (\S+) (\S+)\s*$} $output] {
+        if {![number $value]} {
+            error "garbled start level: $value"
+        }
+        dict set figures starts $fraction [expr {double($value)}]
+    }
+    return $figures
+}
+
+proc model::final {figures level} {
+    foreach {key value} [dict get $figures finals] {
+        if {abs($key - $level) < 1e-9} {
+            return $value
+        }
+    }
+    error "no final level at $level V"
+}
+
+proc model::points {sequence} {
+    return [join [lmap point $sequence {format "%.6e %.6f" {*}$point}] \n]\n
+}
+
+# compiles the model with the parameters of a file and runs it over the points; output is time inp out
+proc model::icarus {root directory name file points start stop {ramp {}}} {
+    variable edge
+    if {$ramp eq ""} {
+        set ramp $edge
+    }
+    set parameters [parse_parameters [contents $file]]
+    set overrides {}
+    foreach {key parameter} {tau TAU slew_rise SLEW_RISE slew_fall SLEW_FALL offset OFFSET delay DELAY} {
+        lappend overrides -Pbench.$parameter=[format %.9e [dict get $parameters $key]]
+    }
+    foreach {value parameter} [list $start START $stop STOP $ramp EDGE] {
+        if {![number $value]} {
+            error "garbled bench setting $parameter: $value"
+        }
+        lappend overrides -Pbench.$parameter=[format %.9e $value]
+    }
+    set input [file join $directory $name.input]
+    set output [file join $directory $name.txt]
+    set binary [file join $directory $name.vvp]
+    write $input [points $points]
+    file delete -force $output $binary
+    if {[catch {exec iverilog -g2012 {*}$overrides -o $binary \
+            [file join $root model rhiba.sv] [file join $root model bench.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n $binary +input=$input +output=$output 2>@1} message]} {
+        error "model run failed: $message"
+    }
+    if {![file exists $output] || [file size $output] == 0} {
+        error "the model run wrote no output to $output"
+    }
+    return [samples [contents $output] 2]
+}
