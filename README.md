@@ -77,7 +77,7 @@ Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with
 | `make tolerance` | settle, cycle and wake at reltol 1e-6 at typ and slow, written to doc/tolerance.md |
 | `make datasheet` | doc/datasheet.md and its plots in doc/plots, from the CI run, the block runs and the curves of sweeps/datasheet.toml |
 
-The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/. `make model` stops with a message naming what is not built yet.
+The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/.
 
 `make datasheet` runs `signoff run` on signoff/rhiba.toml and on each block's configuration where its report is missing, then the curve benches of sweeps/datasheet.toml at typ, slow and fast through `signoff sim` (36 runs, three at a time), and writes doc/datasheet.md with its plots. The plots are drawn by gnuplot, which the target installs from Debian (gnuplot-nox) where it is missing, and the layout pictures by KLayout's Python module.
 
