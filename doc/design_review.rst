@@ -75,9 +75,9 @@ release.
    * - R8
      - A model pole taken from the loop-gain crossover is 13 to 55% slow.
      - breaks model
-     - Pole from the closed-loop small-signal response.
-     - model row at every corner
-     - no, the model is not built
+     - Pole from the 0.1% settling of a 10 mV closed-loop step, the slower of its two edges.
+     - row model: -13.2% to +11.7%, extracted
+     - yes
    * - R9
      - Default reltol of 1e-3 allows about 850 uV of node error against a 100 uV band.
      - risks settle, cycle, wake, model

@@ -45,7 +45,7 @@ All figures below come from `signoff run signoff/rhiba.toml` on this release (bu
 
 The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.19 mV worst), the output within 10 mV of its intended rail when power-down is released in the wake and cycle runs (0.95 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.69% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code), Rz within 3% of R/8 at every code (1.15% worst, at slow) and the start-up injector under 20 nA once the bias runs (7.2 pA at fast, mostly the drain junction's leakage).
 
-Outside CI, `make crossings` ran each block's shortest bench at five crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V) and at codes 0 and 15, 132 runs on the extracted netlists. All 252 figures are met. The least margins there are 61.9 deg of phase margin (ff cold at 1.32 V, 12 pF), 65.3 dB of gain (ss hot at 1.08 V, code 15), 236 ns of settling and 1.44 us of wake-up (slow, code 0) and 97 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again at reltol 1e-6 at typ and slow, and no figure moved by more than 0.61% (doc/tolerance.md).
+Outside CI, `make crossings` ran each block's shortest bench at five crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V) and at codes 0 and 15, 132 runs on the extracted netlists. All 252 figures are met. The least margins there are 61.7 deg of phase margin (ff cold at 1.32 V, 12 pF), 65.3 dB of gain (ss hot at 1.08 V, code 15), 211 ns of settling (ss hot at 1.08 V, code 0), 1.89 us of wake-up (slow, code 0) and 97 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again at reltol 1e-6 at typ and slow, and no figure moved by more than 0.6% (doc/tolerance.md).
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off; this release ends SIGNOFF OPEN, with the open items in signoff/pending.
 
@@ -61,6 +61,23 @@ Each leaf block is drawn by a Magic Tcl script in layout/ that places the kit's 
 
 Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block, with no marker on any of the three.
 
+## Model
+
+model/rhiba.sv is a real-number SystemVerilog model of the trimmed buffer for a chip's top-level simulation. Its ports are those of the macro, with inp, sense, out and itest as reals and the rest as logic. The sense pin must be tied to out at the load, because the model closes the loop through it. Every 0.1 ns the output moves toward inp plus the offset by the step of a single pole of time constant tau, limited to the rising or falling slew rate, and it starts to move only a wake-up delay after pd falls. While pd is high, or unknown, the output holds its last value. The trim pins are read only to warn of an unknown code at wake-up, because the model stands for the trimmed part, and itest gives 4 uA while active.
+
+The parameters come from the transistors at each corner, in the bench model (benches/model.tcl, procedures in model/fit.tcl), on the extracted blocks. One transient wakes the buffer from out at vss and then steps the input by 10 mV each way, by the settle bench's 100 mV each way and by 200 mV each way. A second run wakes it from out at vdd. The fit takes:
+
+| Parameter | From |
+|---|---|
+| tau | the slower of the two 10 mV steps' 0.1% settling times, over ln(1000), so that a single pole settles the small step in the same time |
+| slew_rise, slew_fall | the steepest 1 ns slope of the 100 mV and 200 mV steps in each direction |
+| offset | out less inp at the live operating point at 0.8 V |
+| delay | the larger, over the two starts, of the transistors' wake-up time less the model's own travel time with no delay |
+
+The bench writes the parameters to parameters.txt in its run folder, runs the model in Icarus over the same input (model/bench.sv), and prints both 0.1% settling times of each edge of the 100 mV step and their difference, settle_error_pct, which the row model holds within 20%. The 0.1% settling of the transistors takes the final value from a live operating point, as the settle bench does. The pole comes from the small step and not from the loop gain's crossover, which misplaces the closed-loop pole.
+
+The planted fault comp_on_out wires the amplifier's comp port to out in the top-level wiring, so that Rz is bypassed. signoff's fault run catches it by the row pm (50.0 deg at fast with 12 pF). In a patched copy the model bench fitted tau at 26.9 to 34.7 ns against 13.0 to 23.7 ns on the clean design, 35% to 141% longer at the six corners and switch states (`signoff sim signoff/rhiba.toml model --corner typ,slow,fast`, extracted).
+
 ## Use
 
     make typ        # whole buffer, typical corner: cycle, loop, settle, wake and supply
@@ -75,8 +92,9 @@ Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with
 | `make trim CORNER=slow` | the trim procedure at one corner at 27 C and 1.2 V, with the chosen code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at codes 0 and 15, written to doc/crossings.md |
 | `make tolerance` | settle, cycle and wake at reltol 1e-6 at typ and slow, written to doc/tolerance.md |
+| `make model CORNER=slow` | the model's fit and its run at one corner, both switch states, with the fitted parameters and both settling times |
 
-The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/. `make model` and `make datasheet` stop with a message naming what is not built yet.
+The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/.
 
 ## Tools
 
@@ -85,7 +103,8 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | IHP SG13G2 PDK under PDK_ROOT | sg13_lv MOS, rppd and cap_cmim models, Magic device generators, DRC and LVS decks |
 | ngspice 45 with OSDI | every bench |
 | signoff | the sign-off command: runs the benches at every corner and holds each figure to the specification; only SIGNOFF PASS is signed off |
-| tclsh with tcltest | trim procedure, command benches, sweep reports and tests |
+| tclsh with tcltest | trim procedure, command benches, model fit, sweep reports and tests |
+| Icarus Verilog 13 | the real-number model, in the model bench and its tests |
 | Magic 8.3 | layout scripts |
 | KLayout, with its Python module | the rule script, the EXTBlock step of the trim layout, the rule tests' layouts |
 | GNU make | targets above |
@@ -98,9 +117,10 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | layout/ | one Magic Tcl script per drawn block, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
 | rules/ | the KLayout script of LU.b and the wide-metal spacing rules |
 | sweeps/ | configurations of the crossing and tolerance runs and the Tcl script that writes their reports |
-| benches/ | ngspice decks, the bench fixture and the Tcl command benches trim and drift |
+| benches/ | ngspice decks, the bench fixture and the Tcl command benches trim, drift and model |
+| model/ | the real-number model, its Icarus testbench and the fit procedures |
 | trim/ | the trim procedure, product code used by the production tester and by the trim and drift benches |
-| tests/ | tcltest cases of the trim procedure, the rule script and the sweep report, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
+| tests/ | tcltest cases of the trim procedure, the model and its fit, the rule script and the sweep report, the model's Icarus test of unknown outputs, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review table, notes on design failures, and the generated crossing and tolerance reports |
 

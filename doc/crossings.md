@@ -21,24 +21,24 @@ Limit: at least 60 dB
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 vcm=0.75 | 74.1557 | met | configured |
+| ss_hot_low sampling=0 vcm=0.75 | 74.153 | met | configured |
 | ss_hot_low sampling=0 vcm=0.85 | 67.1744 | met | configured |
-| ss_hot_low sampling=1 vcm=0.75 | 74.1558 | met | configured |
-| ss_hot_low sampling=1 vcm=0.85 | 67.1744 | met | configured |
+| ss_hot_low sampling=1 vcm=0.75 | 74.1531 | met | configured |
+| ss_hot_low sampling=1 vcm=0.85 | 67.1745 | met | configured |
 | ff_hot_low sampling=0 vcm=0.75 | 73.5086 | met | configured |
-| ff_hot_low sampling=0 vcm=0.85 | 66.9682 | met | configured |
-| ff_hot_low sampling=1 vcm=0.75 | 73.5155 | met | configured |
+| ff_hot_low sampling=0 vcm=0.85 | 66.9683 | met | configured |
+| ff_hot_low sampling=1 vcm=0.75 | 73.5156 | met | configured |
 | ff_hot_low sampling=1 vcm=0.85 | 66.9743 | met | configured |
 | ss_bcs sampling=0 vcm=0.75 | 78.5446 | met | configured |
 | ss_bcs sampling=0 vcm=0.85 | 75.2147 | met | configured |
 | ss_bcs sampling=1 vcm=0.75 | 78.5445 | met | configured |
 | ss_bcs sampling=1 vcm=0.85 | 75.2147 | met | configured |
-| ff_wcs sampling=0 vcm=0.75 | 81.281 | met | configured |
+| ff_wcs sampling=0 vcm=0.75 | 81.2811 | met | configured |
 | ff_wcs sampling=0 vcm=0.85 | 78.1456 | met | configured |
 | ff_wcs sampling=1 vcm=0.75 | 81.2817 | met | configured |
 | ff_wcs sampling=1 vcm=0.85 | 78.1459 | met | configured |
-| ff_cold_high sampling=0 vcm=0.75 | 84.2314 | met | configured |
-| ff_cold_high sampling=0 vcm=0.85 | 81.8257 | met | configured |
+| ff_cold_high sampling=0 vcm=0.75 | 84.2315 | met | configured |
+| ff_cold_high sampling=0 vcm=0.85 | 81.8258 | met | configured |
 | ff_cold_high sampling=1 vcm=0.75 | 84.2308 | met | configured |
 | ff_cold_high sampling=1 vcm=0.85 | 81.8251 | met | configured |
 
@@ -48,26 +48,26 @@ Limit: at least 55 deg
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 vcm=0.75 | 77.6413 | met | configured |
-| ss_hot_low sampling=0 vcm=0.85 | 77.4727 | met | configured |
-| ss_hot_low sampling=1 vcm=0.75 | 74.2908 | met | configured |
-| ss_hot_low sampling=1 vcm=0.85 | 74.1283 | met | configured |
-| ff_hot_low sampling=0 vcm=0.75 | 68.5304 | met | configured |
-| ff_hot_low sampling=0 vcm=0.85 | 68.4521 | met | configured |
-| ff_hot_low sampling=1 vcm=0.75 | 64.8319 | met | configured |
-| ff_hot_low sampling=1 vcm=0.85 | 64.7768 | met | configured |
-| ss_bcs sampling=0 vcm=0.75 | 68.6111 | met | configured |
-| ss_bcs sampling=0 vcm=0.85 | 68.1195 | met | configured |
-| ss_bcs sampling=1 vcm=0.75 | 65.0491 | met | configured |
-| ss_bcs sampling=1 vcm=0.85 | 64.4848 | met | configured |
-| ff_wcs sampling=0 vcm=0.75 | 75.7463 | met | configured |
-| ff_wcs sampling=0 vcm=0.85 | 75.3056 | met | configured |
-| ff_wcs sampling=1 vcm=0.75 | 72.1214 | met | configured |
-| ff_wcs sampling=1 vcm=0.85 | 71.6511 | met | configured |
-| ff_cold_high sampling=0 vcm=0.75 | 66.3054 | met | configured |
-| ff_cold_high sampling=0 vcm=0.85 | 65.711 | met | configured |
-| ff_cold_high sampling=1 vcm=0.75 | 62.5343 | met | configured |
-| ff_cold_high sampling=1 vcm=0.85 | 61.9258 | met | configured |
+| ss_hot_low sampling=0 vcm=0.75 | 77.5039 | met | configured |
+| ss_hot_low sampling=0 vcm=0.85 | 77.3275 | met | configured |
+| ss_hot_low sampling=1 vcm=0.75 | 74.1769 | met | configured |
+| ss_hot_low sampling=1 vcm=0.85 | 74.0059 | met | configured |
+| ff_hot_low sampling=0 vcm=0.75 | 68.1569 | met | configured |
+| ff_hot_low sampling=0 vcm=0.85 | 68.1161 | met | configured |
+| ff_hot_low sampling=1 vcm=0.75 | 64.5176 | met | configured |
+| ff_hot_low sampling=1 vcm=0.85 | 64.4958 | met | configured |
+| ss_bcs sampling=0 vcm=0.75 | 68.4192 | met | configured |
+| ss_bcs sampling=0 vcm=0.85 | 67.9215 | met | configured |
+| ss_bcs sampling=1 vcm=0.75 | 64.9025 | met | configured |
+| ss_bcs sampling=1 vcm=0.85 | 64.3255 | met | configured |
+| ff_wcs sampling=0 vcm=0.75 | 75.5071 | met | configured |
+| ff_wcs sampling=0 vcm=0.85 | 75.0569 | met | configured |
+| ff_wcs sampling=1 vcm=0.75 | 71.9194 | met | configured |
+| ff_wcs sampling=1 vcm=0.85 | 71.4348 | met | configured |
+| ff_cold_high sampling=0 vcm=0.75 | 66.0054 | met | configured |
+| ff_cold_high sampling=0 vcm=0.85 | 65.3847 | met | configured |
+| ff_cold_high sampling=1 vcm=0.75 | 62.2854 | met | configured |
+| ff_cold_high sampling=1 vcm=0.85 | 61.6635 | met | configured |
 
 ## settle
 
@@ -75,26 +75,26 @@ Limit: at most 400 ns
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 | 197.211 | met | configured |
-| ss_hot_low sampling=0 | 191.778 | met | configured |
-| ss_hot_low sampling=1 | 178.213 | met | configured |
-| ss_hot_low sampling=1 | 156.77 | met | configured |
-| ff_hot_low sampling=0 | 78.2062 | met | configured |
-| ff_hot_low sampling=0 | 90.7958 | met | configured |
-| ff_hot_low sampling=1 | 98.2416 | met | configured |
-| ff_hot_low sampling=1 | 143.648 | met | configured |
-| ss_bcs sampling=0 | 75.1601 | met | configured |
-| ss_bcs sampling=0 | 123.712 | met | configured |
-| ss_bcs sampling=1 | 141.158 | met | configured |
-| ss_bcs sampling=1 | 151.71 | met | configured |
-| ff_wcs sampling=0 | 174.767 | met | configured |
-| ff_wcs sampling=0 | 166.176 | met | configured |
-| ff_wcs sampling=1 | 146.775 | met | configured |
-| ff_wcs sampling=1 | 122.158 | met | configured |
-| ff_cold_high sampling=0 | 56.4861 | met | configured |
-| ff_cold_high sampling=0 | 130.084 | met | configured |
-| ff_cold_high sampling=1 | 136.482 | met | configured |
-| ff_cold_high sampling=1 | 147.076 | met | configured |
+| ss_hot_low sampling=0 | 178.588 | met | configured |
+| ss_hot_low sampling=0 | 168.877 | met | configured |
+| ss_hot_low sampling=1 | 157.585 | met | configured |
+| ss_hot_low sampling=1 | 134.876 | met | configured |
+| ff_hot_low sampling=0 | 92.2195 | met | configured |
+| ff_hot_low sampling=0 | 83.5097 | met | configured |
+| ff_hot_low sampling=1 | 82.233 | met | configured |
+| ff_hot_low sampling=1 | 121.621 | met | configured |
+| ss_bcs sampling=0 | 91.3603 | met | configured |
+| ss_bcs sampling=0 | 93.7608 | met | configured |
+| ss_bcs sampling=1 | 94.3569 | met | configured |
+| ss_bcs sampling=1 | 131.742 | met | configured |
+| ff_wcs sampling=0 | 156.67 | met | configured |
+| ff_wcs sampling=0 | 139.006 | met | configured |
+| ff_wcs sampling=1 | 135.665 | met | configured |
+| ff_wcs sampling=1 | 117.005 | met | configured |
+| ff_cold_high sampling=0 | 90.4582 | met | configured |
+| ff_cold_high sampling=0 | 103.091 | met | configured |
+| ff_cold_high sampling=1 | 109.454 | met | configured |
+| ff_cold_high sampling=1 | 134.083 | met | configured |
 
 ## wake
 
@@ -102,26 +102,26 @@ Limit: at most 3 us
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 | 1.19879 | met | configured |
-| ss_hot_low sampling=0 | 1.1467 | met | configured |
-| ss_hot_low sampling=1 | 1.19179 | met | configured |
-| ss_hot_low sampling=1 | 1.1467 | met | configured |
-| ff_hot_low sampling=0 | 0.853999 | met | configured |
-| ff_hot_low sampling=0 | 0.834551 | met | configured |
-| ff_hot_low sampling=1 | 0.853278 | met | configured |
-| ff_hot_low sampling=1 | 0.834551 | met | configured |
-| ss_bcs sampling=0 | 0.904767 | met | configured |
-| ss_bcs sampling=0 | 0.872109 | met | configured |
-| ss_bcs sampling=1 | 0.905045 | met | configured |
-| ss_bcs sampling=1 | 0.873109 | met | configured |
-| ff_wcs sampling=0 | 0.856005 | met | configured |
-| ff_wcs sampling=0 | 0.753104 | met | configured |
-| ff_wcs sampling=1 | 0.837074 | met | configured |
-| ff_wcs sampling=1 | 0.753104 | met | configured |
-| ff_cold_high sampling=0 | 0.663125 | met | configured |
-| ff_cold_high sampling=0 | 0.588358 | met | configured |
-| ff_cold_high sampling=1 | 0.689287 | met | configured |
-| ff_cold_high sampling=1 | 0.534358 | met | configured |
+| ss_hot_low sampling=0 | 1.39881 | met | configured |
+| ss_hot_low sampling=0 | 1.27364 | met | configured |
+| ss_hot_low sampling=1 | 1.38881 | met | configured |
+| ss_hot_low sampling=1 | 1.26764 | met | configured |
+| ff_hot_low sampling=0 | 0.863079 | met | configured |
+| ff_hot_low sampling=0 | 0.885552 | met | configured |
+| ff_hot_low sampling=1 | 0.860514 | met | configured |
+| ff_hot_low sampling=1 | 0.884552 | met | configured |
+| ss_bcs sampling=0 | 1.10039 | met | configured |
+| ss_bcs sampling=0 | 0.979982 | met | configured |
+| ss_bcs sampling=1 | 1.13572 | met | configured |
+| ss_bcs sampling=1 | 0.964023 | met | configured |
+| ff_wcs sampling=0 | 1.07694 | met | configured |
+| ff_wcs sampling=0 | 0.908913 | met | configured |
+| ff_wcs sampling=1 | 1.065 | met | configured |
+| ff_wcs sampling=1 | 0.910913 | met | configured |
+| ff_cold_high sampling=0 | 0.875238 | met | configured |
+| ff_cold_high sampling=0 | 0.741274 | met | configured |
+| ff_cold_high sampling=1 | 0.896315 | met | configured |
+| ff_cold_high sampling=1 | 0.740319 | met | configured |
 
 ## wake_start
 
@@ -129,25 +129,25 @@ Limit: at most 10 mV
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 | 0.119685 | met | configured |
+| ss_hot_low sampling=0 | 0.119677 | met | configured |
 | ss_hot_low sampling=0 | 0.025 | met | configured |
-| ss_hot_low sampling=1 | 0.105636 | met | configured |
+| ss_hot_low sampling=1 | 0.10563 | met | configured |
 | ss_hot_low sampling=1 | 0.014 | met | configured |
-| ff_hot_low sampling=0 | 0.595488 | met | configured |
+| ff_hot_low sampling=0 | 0.595454 | met | configured |
 | ff_hot_low sampling=0 | 0.787 | met | configured |
-| ff_hot_low sampling=1 | 0.527128 | met | configured |
+| ff_hot_low sampling=1 | 0.527101 | met | configured |
 | ff_hot_low sampling=1 | 0.218 | met | configured |
-| ss_bcs sampling=0 | 0.00464235 | met | configured |
+| ss_bcs sampling=0 | 0.00464223 | met | configured |
 | ss_bcs sampling=0 | 0.014 | met | configured |
-| ss_bcs sampling=1 | 0.0045504 | met | configured |
+| ss_bcs sampling=1 | 0.00455032 | met | configured |
 | ss_bcs sampling=1 | 0.012 | met | configured |
-| ff_wcs sampling=0 | 0.0578233 | met | configured |
+| ff_wcs sampling=0 | 0.0578207 | met | configured |
 | ff_wcs sampling=0 | 0.149 | met | configured |
-| ff_wcs sampling=1 | 0.0589898 | met | configured |
+| ff_wcs sampling=1 | 0.0589876 | met | configured |
 | ff_wcs sampling=1 | 0.083 | met | configured |
-| ff_cold_high sampling=0 | 0.0268496 | met | configured |
+| ff_cold_high sampling=0 | 0.0268484 | met | configured |
 | ff_cold_high sampling=0 | 0.086 | met | configured |
-| ff_cold_high sampling=1 | 0.0350092 | met | configured |
+| ff_cold_high sampling=1 | 0.0350079 | met | configured |
 | ff_cold_high sampling=1 | 0.075 | met | configured |
 
 ## startup
@@ -156,16 +156,16 @@ Limit: at most 3 us
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 | 0.764433 | met | configured |
-| ss_hot_low sampling=1 | 0.763973 | met | configured |
-| ff_hot_low sampling=0 | 0.407519 | met | configured |
-| ff_hot_low sampling=1 | 0.407151 | met | configured |
-| ss_bcs sampling=0 | 0.504451 | met | configured |
-| ss_bcs sampling=1 | 0.502619 | met | configured |
-| ff_wcs sampling=0 | 0.337887 | met | configured |
-| ff_wcs sampling=1 | 0.337975 | met | configured |
-| ff_cold_high sampling=0 | 0.152487 | met | configured |
-| ff_cold_high sampling=1 | 0.148359 | met | configured |
+| ss_hot_low sampling=0 | 0.888342 | met | configured |
+| ss_hot_low sampling=1 | 0.884351 | met | configured |
+| ff_hot_low sampling=0 | 0.460271 | met | configured |
+| ff_hot_low sampling=1 | 0.460536 | met | configured |
+| ss_bcs sampling=0 | 0.582508 | met | configured |
+| ss_bcs sampling=1 | 0.580803 | met | configured |
+| ff_wcs sampling=0 | 0.482072 | met | configured |
+| ff_wcs sampling=1 | 0.480338 | met | configured |
+| ff_cold_high sampling=0 | 0.257829 | met | configured |
+| ff_cold_high sampling=1 | 0.284278 | met | configured |
 
 ## pd
 
@@ -173,16 +173,16 @@ Limit: at most 200 nA
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 | 6.54498 | met | configured |
-| ss_hot_low sampling=1 | 5.60528 | met | configured |
+| ss_hot_low sampling=0 | 6.54521 | met | configured |
+| ss_hot_low sampling=1 | 5.60511 | met | configured |
 | ff_hot_low sampling=0 | 77.5198 | met | configured |
-| ff_hot_low sampling=1 | 50.8518 | met | configured |
-| ss_bcs sampling=0 | 3.61474 | met | configured |
-| ss_bcs sampling=1 | 3.61171 | met | configured |
+| ff_hot_low sampling=1 | 50.8487 | met | configured |
+| ss_bcs sampling=0 | 3.61459 | met | configured |
+| ss_bcs sampling=1 | 3.61169 | met | configured |
 | ff_wcs sampling=0 | 10.3321 | met | configured |
 | ff_wcs sampling=1 | 10.0465 | met | configured |
-| ff_cold_high sampling=0 | 5.65763 | met | configured |
-| ff_cold_high sampling=1 | 5.6134 | met | configured |
+| ff_cold_high sampling=0 | 5.65759 | met | configured |
+| ff_cold_high sampling=1 | 5.61344 | met | configured |
 
 ## power
 
@@ -190,12 +190,12 @@ Limit: none uW
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| ss_hot_low sampling=0 | 143.213 | reported | configured |
-| ss_hot_low sampling=1 | 143.213 | reported | configured |
+| ss_hot_low sampling=0 | 143.212 | reported | configured |
+| ss_hot_low sampling=1 | 143.212 | reported | configured |
 | ff_hot_low sampling=0 | 191.632 | reported | configured |
-| ff_hot_low sampling=1 | 191.613 | reported | configured |
-| ss_bcs sampling=0 | 172.185 | reported | configured |
-| ss_bcs sampling=1 | 172.185 | reported | configured |
+| ff_hot_low sampling=1 | 191.612 | reported | configured |
+| ss_bcs sampling=0 | 172.184 | reported | configured |
+| ss_bcs sampling=1 | 172.184 | reported | configured |
 | ff_wcs sampling=0 | 128.736 | reported | configured |
 | ff_wcs sampling=1 | 128.734 | reported | configured |
 | ff_cold_high sampling=0 | 155.46 | reported | configured |
@@ -208,7 +208,7 @@ Limit: at least -5, at most 5 %
 | Where | Value | Status | Netlist |
 |---|---|---|---|
 | ss_bcs sampling=0 temp=27 vdd=1.2 | -0.97 | met | configured |
-| ff_wcs sampling=0 temp=27 vdd=1.2 | 1.50325 | met | configured |
+| ff_wcs sampling=0 temp=27 vdd=1.2 | 1.503 | met | configured |
 
 ## gain_codes
 
@@ -216,13 +216,13 @@ Limit: at least 60 dB
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| slow code=0 sampling=0 vcm=0.75 | 78.1517 | met | configured |
+| slow code=0 sampling=0 vcm=0.75 | 78.1519 | met | configured |
 | slow code=0 sampling=0 vcm=0.85 | 73.9102 | met | configured |
 | slow code=0 sampling=1 vcm=0.75 | 78.1518 | met | configured |
-| slow code=0 sampling=1 vcm=0.85 | 73.9101 | met | configured |
+| slow code=0 sampling=1 vcm=0.85 | 73.9102 | met | configured |
 | slow code=15 sampling=0 vcm=0.75 | 75.941 | met | configured |
 | slow code=15 sampling=0 vcm=0.85 | 71.5915 | met | configured |
-| slow code=15 sampling=1 vcm=0.75 | 75.9409 | met | configured |
+| slow code=15 sampling=1 vcm=0.75 | 75.9408 | met | configured |
 | slow code=15 sampling=1 vcm=0.85 | 71.5914 | met | configured |
 | fast code=0 sampling=0 vcm=0.75 | 81.141 | met | configured |
 | fast code=0 sampling=0 vcm=0.85 | 79.1218 | met | configured |
@@ -237,9 +237,9 @@ Limit: at least 60 dB
 | ss_hot_low code=0 sampling=1 vcm=0.75 | 75.2666 | met | configured |
 | ss_hot_low code=0 sampling=1 vcm=0.85 | 68.8074 | met | configured |
 | ss_hot_low code=15 sampling=0 vcm=0.75 | 73.0069 | met | configured |
-| ss_hot_low code=15 sampling=0 vcm=0.85 | 65.3055 | met | configured |
+| ss_hot_low code=15 sampling=0 vcm=0.85 | 65.2971 | met | configured |
 | ss_hot_low code=15 sampling=1 vcm=0.75 | 73.007 | met | configured |
-| ss_hot_low code=15 sampling=1 vcm=0.85 | 65.3055 | met | configured |
+| ss_hot_low code=15 sampling=1 vcm=0.85 | 65.2972 | met | configured |
 
 ## pm_codes
 
@@ -247,30 +247,30 @@ Limit: at least 55 deg
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| slow code=0 sampling=0 vcm=0.75 | 77.1802 | met | configured |
-| slow code=0 sampling=0 vcm=0.85 | 76.6606 | met | configured |
-| slow code=0 sampling=1 vcm=0.75 | 73.8389 | met | configured |
-| slow code=0 sampling=1 vcm=0.85 | 73.2239 | met | configured |
-| slow code=15 sampling=0 vcm=0.75 | 75.6051 | met | configured |
-| slow code=15 sampling=0 vcm=0.85 | 74.8086 | met | configured |
-| slow code=15 sampling=1 vcm=0.75 | 72.3266 | met | configured |
-| slow code=15 sampling=1 vcm=0.85 | 71.4744 | met | configured |
-| fast code=0 sampling=0 vcm=0.75 | 69.1772 | met | configured |
-| fast code=0 sampling=0 vcm=0.85 | 68.7299 | met | configured |
-| fast code=0 sampling=1 vcm=0.75 | 65.3294 | met | configured |
-| fast code=0 sampling=1 vcm=0.85 | 64.8701 | met | configured |
-| fast code=15 sampling=0 vcm=0.75 | 67.604 | met | configured |
-| fast code=15 sampling=0 vcm=0.85 | 67.0619 | met | configured |
-| fast code=15 sampling=1 vcm=0.75 | 63.9441 | met | configured |
-| fast code=15 sampling=1 vcm=0.85 | 63.4108 | met | configured |
-| ss_hot_low code=0 sampling=0 vcm=0.75 | 78.1559 | met | configured |
-| ss_hot_low code=0 sampling=0 vcm=0.85 | 77.9812 | met | configured |
-| ss_hot_low code=0 sampling=1 vcm=0.75 | 74.7594 | met | configured |
-| ss_hot_low code=0 sampling=1 vcm=0.85 | 74.5771 | met | configured |
-| ss_hot_low code=15 sampling=0 vcm=0.75 | 76.7872 | met | configured |
-| ss_hot_low code=15 sampling=0 vcm=0.85 | 76.5094 | met | configured |
-| ss_hot_low code=15 sampling=1 vcm=0.75 | 73.4992 | met | configured |
-| ss_hot_low code=15 sampling=1 vcm=0.85 | 73.2637 | met | configured |
+| slow code=0 sampling=0 vcm=0.75 | 77.0524 | met | configured |
+| slow code=0 sampling=0 vcm=0.85 | 76.5289 | met | configured |
+| slow code=0 sampling=1 vcm=0.75 | 73.7405 | met | configured |
+| slow code=0 sampling=1 vcm=0.85 | 73.1182 | met | configured |
+| slow code=15 sampling=0 vcm=0.75 | 75.432 | met | configured |
+| slow code=15 sampling=0 vcm=0.85 | 74.631 | met | configured |
+| slow code=15 sampling=1 vcm=0.75 | 72.1757 | met | configured |
+| slow code=15 sampling=1 vcm=0.85 | 71.3177 | met | configured |
+| fast code=0 sampling=0 vcm=0.75 | 68.8212 | met | configured |
+| fast code=0 sampling=0 vcm=0.85 | 68.3684 | met | configured |
+| fast code=0 sampling=1 vcm=0.75 | 65.0249 | met | configured |
+| fast code=0 sampling=1 vcm=0.85 | 64.5716 | met | configured |
+| fast code=15 sampling=0 vcm=0.75 | 67.1098 | met | configured |
+| fast code=15 sampling=0 vcm=0.85 | 66.5895 | met | configured |
+| fast code=15 sampling=1 vcm=0.75 | 63.5087 | met | configured |
+| fast code=15 sampling=1 vcm=0.85 | 62.9943 | met | configured |
+| ss_hot_low code=0 sampling=0 vcm=0.75 | 78.0185 | met | configured |
+| ss_hot_low code=0 sampling=0 vcm=0.85 | 77.8467 | met | configured |
+| ss_hot_low code=0 sampling=1 vcm=0.75 | 74.6506 | met | configured |
+| ss_hot_low code=0 sampling=1 vcm=0.85 | 74.4722 | met | configured |
+| ss_hot_low code=15 sampling=0 vcm=0.75 | 76.6041 | met | configured |
+| ss_hot_low code=15 sampling=0 vcm=0.85 | 76.351 | met | configured |
+| ss_hot_low code=15 sampling=1 vcm=0.75 | 73.3342 | met | configured |
+| ss_hot_low code=15 sampling=1 vcm=0.85 | 73.1238 | met | configured |
 
 ## settle_codes
 
@@ -278,30 +278,30 @@ Limit: at most 400 ns
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| slow code=0 sampling=0 | 236.26 | met | configured |
-| slow code=0 sampling=0 | 231.066 | met | configured |
-| slow code=0 sampling=1 | 210.267 | met | configured |
-| slow code=0 sampling=1 | 158.059 | met | configured |
-| slow code=15 sampling=0 | 154.603 | met | configured |
-| slow code=15 sampling=0 | 147.864 | met | configured |
-| slow code=15 sampling=1 | 121.599 | met | configured |
-| slow code=15 sampling=1 | 122.867 | met | configured |
-| fast code=0 sampling=0 | 96.439 | met | configured |
-| fast code=0 sampling=0 | 95.0219 | met | configured |
-| fast code=0 sampling=1 | 99.433 | met | configured |
-| fast code=0 sampling=1 | 156.902 | met | configured |
-| fast code=15 sampling=0 | 67.5332 | met | configured |
-| fast code=15 sampling=0 | 71.5389 | met | configured |
-| fast code=15 sampling=1 | 98.5368 | met | configured |
-| fast code=15 sampling=1 | 115.522 | met | configured |
-| ss_hot_low code=0 sampling=0 | 235.619 | met | configured |
-| ss_hot_low code=0 sampling=0 | 230.047 | met | configured |
-| ss_hot_low code=0 sampling=1 | 216.622 | met | configured |
-| ss_hot_low code=0 sampling=1 | 200.035 | met | configured |
-| ss_hot_low code=15 sampling=0 | 161.476 | met | configured |
-| ss_hot_low code=15 sampling=0 | 156.732 | met | configured |
-| ss_hot_low code=15 sampling=1 | 140.472 | met | configured |
-| ss_hot_low code=15 sampling=1 | 78.6844 | met | configured |
+| slow code=0 sampling=0 | 207.502 | met | configured |
+| slow code=0 sampling=0 | 189.108 | met | configured |
+| slow code=0 sampling=1 | 181.51 | met | configured |
+| slow code=0 sampling=1 | 164.261 | met | configured |
+| slow code=15 sampling=0 | 142.579 | met | configured |
+| slow code=15 sampling=0 | 130.909 | met | configured |
+| slow code=15 sampling=1 | 124.575 | met | configured |
+| slow code=15 sampling=1 | 123.908 | met | configured |
+| fast code=0 sampling=0 | 103.41 | met | configured |
+| fast code=0 sampling=0 | 87.8207 | met | configured |
+| fast code=0 sampling=1 | 106.405 | met | configured |
+| fast code=0 sampling=1 | 128.76 | met | configured |
+| fast code=15 sampling=0 | 78.8592 | met | configured |
+| fast code=15 sampling=0 | 82.3872 | met | configured |
+| fast code=15 sampling=1 | 87.864 | met | configured |
+| fast code=15 sampling=1 | 101.566 | met | configured |
+| ss_hot_low code=0 sampling=0 | 210.783 | met | configured |
+| ss_hot_low code=0 sampling=0 | 199.285 | met | configured |
+| ss_hot_low code=0 sampling=1 | 186.78 | met | configured |
+| ss_hot_low code=0 sampling=1 | 158.207 | met | configured |
+| ss_hot_low code=15 sampling=0 | 150.409 | met | configured |
+| ss_hot_low code=15 sampling=0 | 142.577 | met | configured |
+| ss_hot_low code=15 sampling=1 | 132.402 | met | configured |
+| ss_hot_low code=15 sampling=1 | 115.577 | met | configured |
 
 ## wake_codes
 
@@ -309,30 +309,30 @@ Limit: at most 3 us
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| slow code=0 sampling=0 | 1.43791 | met | configured |
-| slow code=0 sampling=0 | 1.09349 | met | configured |
-| slow code=0 sampling=1 | 1.42991 | met | configured |
-| slow code=0 sampling=1 | 1.09249 | met | configured |
-| slow code=15 sampling=0 | 1.18391 | met | configured |
-| slow code=15 sampling=0 | 0.975489 | met | configured |
-| slow code=15 sampling=1 | 1.17591 | met | configured |
-| slow code=15 sampling=1 | 0.961489 | met | configured |
-| fast code=0 sampling=0 | 0.772326 | met | configured |
-| fast code=0 sampling=0 | 0.73851 | met | configured |
-| fast code=0 sampling=1 | 0.772483 | met | configured |
-| fast code=0 sampling=1 | 0.73751 | met | configured |
-| fast code=15 sampling=0 | 0.704537 | met | configured |
-| fast code=15 sampling=0 | 0.69051 | met | configured |
-| fast code=15 sampling=1 | 0.703791 | met | configured |
-| fast code=15 sampling=1 | 0.69051 | met | configured |
-| ss_hot_low code=0 sampling=0 | 1.27279 | met | configured |
-| ss_hot_low code=0 sampling=0 | 1.1867 | met | configured |
-| ss_hot_low code=0 sampling=1 | 1.26079 | met | configured |
-| ss_hot_low code=0 sampling=1 | 1.1867 | met | configured |
-| ss_hot_low code=15 sampling=0 | 1.13579 | met | configured |
-| ss_hot_low code=15 sampling=0 | 1.1077 | met | configured |
-| ss_hot_low code=15 sampling=1 | 1.13279 | met | configured |
-| ss_hot_low code=15 sampling=1 | 1.1077 | met | configured |
+| slow code=0 sampling=0 | 1.89071 | met | configured |
+| slow code=0 sampling=0 | 1.53545 | met | configured |
+| slow code=0 sampling=1 | 1.88571 | met | configured |
+| slow code=0 sampling=1 | 1.54545 | met | configured |
+| slow code=15 sampling=0 | 1.49271 | met | configured |
+| slow code=15 sampling=0 | 1.26145 | met | configured |
+| slow code=15 sampling=1 | 1.48671 | met | configured |
+| slow code=15 sampling=1 | 1.26545 | met | configured |
+| fast code=0 sampling=0 | 0.814421 | met | configured |
+| fast code=0 sampling=0 | 0.791596 | met | configured |
+| fast code=0 sampling=1 | 0.811572 | met | configured |
+| fast code=0 sampling=1 | 0.780596 | met | configured |
+| fast code=15 sampling=0 | 0.686633 | met | configured |
+| fast code=15 sampling=0 | 0.730596 | met | configured |
+| fast code=15 sampling=1 | 0.684885 | met | configured |
+| fast code=15 sampling=1 | 0.728596 | met | configured |
+| ss_hot_low code=0 sampling=0 | 1.52481 | met | configured |
+| ss_hot_low code=0 sampling=0 | 1.35764 | met | configured |
+| ss_hot_low code=0 sampling=1 | 1.51481 | met | configured |
+| ss_hot_low code=0 sampling=1 | 1.35364 | met | configured |
+| ss_hot_low code=15 sampling=0 | 1.28781 | met | configured |
+| ss_hot_low code=15 sampling=0 | 1.20264 | met | configured |
+| ss_hot_low code=15 sampling=1 | 1.27881 | met | configured |
+| ss_hot_low code=15 sampling=1 | 1.19764 | met | configured |
 
 ## startup_codes
 
@@ -340,18 +340,18 @@ Limit: at most 3 us
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| slow code=0 sampling=0 | 0.666415 | met | configured |
-| slow code=0 sampling=1 | 0.6653 | met | configured |
-| slow code=15 sampling=0 | 0.613031 | met | configured |
-| slow code=15 sampling=1 | 0.612826 | met | configured |
-| fast code=0 sampling=0 | 0.280304 | met | configured |
-| fast code=0 sampling=1 | 0.278298 | met | configured |
-| fast code=15 sampling=0 | 0.252369 | met | configured |
-| fast code=15 sampling=1 | 0.252376 | met | configured |
-| ss_hot_low code=0 sampling=0 | 0.796405 | met | configured |
-| ss_hot_low code=0 sampling=1 | 0.796024 | met | configured |
-| ss_hot_low code=15 sampling=0 | 0.731678 | met | configured |
-| ss_hot_low code=15 sampling=1 | 0.731465 | met | configured |
+| slow code=0 sampling=0 | 1.02507 | met | configured |
+| slow code=0 sampling=1 | 1.02841 | met | configured |
+| slow code=15 sampling=0 | 0.818826 | met | configured |
+| slow code=15 sampling=1 | 0.816826 | met | configured |
+| fast code=0 sampling=0 | 0.34232 | met | configured |
+| fast code=0 sampling=1 | 0.338104 | met | configured |
+| fast code=15 sampling=0 | 0.29423 | met | configured |
+| fast code=15 sampling=1 | 0.294161 | met | configured |
+| ss_hot_low code=0 sampling=0 | 0.95622 | met | configured |
+| ss_hot_low code=0 sampling=1 | 0.953326 | met | configured |
+| ss_hot_low code=15 sampling=0 | 0.826814 | met | configured |
+| ss_hot_low code=15 sampling=1 | 0.826847 | met | configured |
 
 ## pd_codes
 
@@ -359,15 +359,15 @@ Limit: at most 200 nA
 
 | Where | Value | Status | Netlist |
 |---|---|---|---|
-| slow code=0 sampling=0 | 3.46592 | met | configured |
-| slow code=0 sampling=1 | 3.46495 | met | configured |
-| slow code=15 sampling=0 | 1.74527 | met | configured |
-| slow code=15 sampling=1 | 1.74255 | met | configured |
+| slow code=0 sampling=0 | 3.4659 | met | configured |
+| slow code=0 sampling=1 | 3.46494 | met | configured |
+| slow code=15 sampling=0 | 1.74532 | met | configured |
+| slow code=15 sampling=1 | 1.74247 | met | configured |
 | fast code=0 sampling=0 | 80.0347 | met | configured |
 | fast code=0 sampling=1 | 47.306 | met | configured |
-| fast code=15 sampling=0 | 96.9973 | met | configured |
+| fast code=15 sampling=0 | 96.9974 | met | configured |
 | fast code=15 sampling=1 | 94.3449 | met | configured |
-| ss_hot_low code=0 sampling=0 | 6.33079 | met | configured |
-| ss_hot_low code=0 sampling=1 | 5.27599 | met | configured |
-| ss_hot_low code=15 sampling=0 | 7.12227 | met | configured |
-| ss_hot_low code=15 sampling=1 | 6.50409 | met | configured |
+| ss_hot_low code=0 sampling=0 | 6.33071 | met | configured |
+| ss_hot_low code=0 sampling=1 | 5.27592 | met | configured |
+| ss_hot_low code=15 sampling=0 | 7.12249 | met | configured |
+| ss_hot_low code=15 sampling=1 | 6.5036 | met | configured |

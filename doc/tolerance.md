@@ -5,23 +5,23 @@ Each figure was run at the benches' transient reltol of 1e-5 and again at 1e-6. 
 
 | Row | Where | reltol 1e-5 | reltol 1e-6 | Move (%) | Status |
 |---|---|---|---|---|---|
-| settle | typ sampling=0 | 129.261 | 129.182 | 0.06 | within |
-| settle | typ sampling=0 | 91.0678 | 90.5209 | 0.60 | within |
-| settle | typ sampling=1 | 89.2649 | 89.8145 | 0.61 | within |
-| settle | typ sampling=1 | 153.972 | 153.611 | 0.24 | within |
-| settle | slow sampling=0 | 193.712 | 194.518 | 0.41 | within |
-| settle | slow sampling=0 | 188.971 | 188.572 | 0.21 | within |
-| settle | slow sampling=1 | 162.714 | 162.542 | 0.11 | within |
-| settle | slow sampling=1 | 139.032 | 139.553 | 0.37 | within |
-| cycle | typ sampling=0 | 6.0 | 6.0 | 0.00 | within |
-| cycle | typ sampling=1 | 6.0 | 6.0 | 0.00 | within |
-| cycle | slow sampling=0 | 11.2 | 11.2 | 0.00 | within |
-| cycle | slow sampling=1 | 11.1 | 11.1 | 0.00 | within |
-| wake | typ sampling=0 | 0.874935 | 0.874985 | 0.01 | within |
-| wake | typ sampling=0 | 0.803773 | 0.803227 | 0.07 | within |
-| wake | typ sampling=1 | 0.855935 | 0.855949 | 0.00 | within |
-| wake | typ sampling=1 | 0.803773 | 0.804003 | 0.03 | within |
-| wake | slow sampling=0 | 1.30191 | 1.30217 | 0.02 | within |
-| wake | slow sampling=0 | 1.02749 | 1.02771 | 0.02 | within |
-| wake | slow sampling=1 | 1.29391 | 1.29449 | 0.04 | within |
-| wake | slow sampling=1 | 1.02049 | 1.02086 | 0.04 | within |
+| settle | typ sampling=0 | 118.539 | 118.482 | 0.05 | within |
+| settle | typ sampling=0 | 104.053 | 103.796 | 0.25 | within |
+| settle | typ sampling=1 | 105.535 | 106.062 | 0.50 | within |
+| settle | typ sampling=1 | 118.053 | 117.652 | 0.34 | within |
+| settle | slow sampling=0 | 172.823 | 172.912 | 0.05 | within |
+| settle | slow sampling=0 | 158.121 | 158.027 | 0.06 | within |
+| settle | slow sampling=1 | 150.819 | 150.909 | 0.06 | within |
+| settle | slow sampling=1 | 143.122 | 143.988 | 0.60 | within |
+| cycle | typ sampling=0 | 10.1 | 10.1 | 0.00 | within |
+| cycle | typ sampling=1 | 10.1 | 10.1 | 0.00 | within |
+| cycle | slow sampling=0 | 17.7 | 17.7 | 0.00 | within |
+| cycle | slow sampling=1 | 17.7 | 17.7 | 0.00 | within |
+| wake | typ sampling=0 | 1.08177 | 1.08205 | 0.03 | within |
+| wake | typ sampling=0 | 0.934777 | 0.934433 | 0.04 | within |
+| wake | typ sampling=1 | 1.07477 | 1.07468 | 0.01 | within |
+| wake | typ sampling=1 | 0.939777 | 0.939739 | 0.00 | within |
+| wake | slow sampling=0 | 1.67771 | 1.67752 | 0.01 | within |
+| wake | slow sampling=0 | 1.38745 | 1.38758 | 0.01 | within |
+| wake | slow sampling=1 | 1.67171 | 1.67202 | 0.02 | within |
+| wake | slow sampling=1 | 1.39445 | 1.39453 | 0.01 | within |
