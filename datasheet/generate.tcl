@@ -299,6 +299,7 @@ proc generate::noise_plot {} {
 proc generate::layouts {} {
     variable cells
     variable plots
+    variable largest_png
     foreach name {PYTHON_EXE PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -319,8 +320,8 @@ proc generate::layouts {} {
         if {![regexp {([0-9.]+) ([0-9.]+)\s*$} $printed -> width height]} {
             error "layout picture of $cell printed no size: $printed"
         }
-        if {[file size $image] > $::generate::largest_png} {
-            error "$image is [file size $image] bytes, above $::generate::largest_png"
+        if {[file size $image] > $largest_png} {
+            error "$image is [file size $image] bytes, above $largest_png"
         }
         dict set sizes $cell [list $width $height $plots/layout_$cell.png]
     }
