@@ -284,20 +284,3 @@ proc sheet::cells {path} {
     }
     return [dict create library $library extracted $extracted]
 }
-
-# names of the [[bench]] entries of a configuration
-proc sheet::benches {path} {
-    set names {}
-    set block ""
-    foreach line [split [read_file $path] \n] {
-        set line [string trim [regsub {#.*} $line {}]]
-        if {[string index $line 0] eq "\["} {
-            set block [string trim $line {[]}]
-            continue
-        }
-        if {$block eq "bench" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-            lappend names $name
-        }
-    }
-    return $names
-}

@@ -14,7 +14,6 @@ namespace eval generate {
     variable output doc/datasheet.md
     variable colours {typ "#0072b2" slow "#d55e00" fast "#009e73"}
     variable largest_png 100000
-    variable model_built 1
 }
 
 proc generate::path {args} {
@@ -79,7 +78,6 @@ proc generate::step_plot {} {
     variable curves
     variable ci
     variable work
-    variable model_built
     set lines {}
     set errors {}
     foreach corner $corners {
@@ -89,9 +87,6 @@ proc generate::step_plot {} {
         set file [write_data step_$corner $rows]
         lappend lines "'$file' using 1:2 with lines lw 1.5 lc rgb '[colour $corner]' title '$corner'"
         lappend errors "'$file' using 1:(abs(\$2 - $final)*1e3) with lines lw 1.5 lc rgb '[colour $corner]' title '$corner'"
-        if {!$model_built} {
-            continue
-        }
 
         set model [sheet::table [file join [run_folder $ci model $corner {sampling 0}] model.txt]]
         set final [sheet::at $model 0 2 6.99e-6]
@@ -150,21 +145,15 @@ proc generate::wake_plot {} {
     variable corners
     variable curves
     variable ci
-    variable model_built
     set lines {}
     foreach corner $corners {
         set folder [run_folder $curves wakeup $corner {sampling 0}]
-        if {$model_built} {
-            set model [run_folder $ci model $corner {sampling 0}]
-        }
+        set model [run_folder $ci model $corner {sampling 0}]
         foreach start {0 1} rail {vss vdd} {
             set table [sheet::table [file join $folder wake$start.txt]]
             set file [write_data wake_${corner}_$rail [sheet::columns $table {0 1} 100e-9 1e6 -0.1 4]]
             set title [expr {$rail eq "vss" ? "'$corner'" : "''"}]
             lappend lines "'$file' using 1:2 with lines lw 1.5 lc rgb '[colour $corner]' title $title"
-            if {!$model_built} {
-                continue
-            }
 
             set table [sheet::table [file join $model model_wake_$rail.txt]]
             set file [write_data wake_model_${corner}_$rail [sheet::columns $table {0 2} 100e-9 1e6 -0.1 4]]
@@ -255,15 +244,21 @@ proc generate::drift_plot {values} {
         "plot [join $lines {, }]"] \n]]
 }
 
-proc generate::psrr_plot {} {
+# one curve a corner from the bench's NAME.txt, switch open
+proc generate::frequency_curves {bench name} {
     variable corners
     variable curves
     set lines {}
     foreach corner $corners {
-        set table [sheet::table [file join [run_folder $curves psrr $corner {sampling 0}] psrr.txt]]
-        set file [write_data psrr_$corner [sheet::columns $table {0 1}]]
+        set table [sheet::table [file join [run_folder $curves $bench $corner {sampling 0}] $name.txt]]
+        set file [write_data ${name}_$corner [sheet::columns $table {0 1}]]
         lappend lines "'$file' using 1:2 with lines lw 1.5 lc rgb '[colour $corner]' title '$corner'"
     }
+    return $lines
+}
+
+proc generate::psrr_plot {} {
+    set lines [frequency_curves psrr psrr]
     return [plot psrr 800,440 [join [list \
         "set logscale x" \
         "set format x '10^{%L}'" \
@@ -275,14 +270,7 @@ proc generate::psrr_plot {} {
 }
 
 proc generate::noise_plot {} {
-    variable corners
-    variable curves
-    set lines {}
-    foreach corner $corners {
-        set table [sheet::table [file join [run_folder $curves density $corner {sampling 0}] density.txt]]
-        set file [write_data density_$corner [sheet::columns $table {0 1}]]
-        lappend lines "'$file' using 1:2 with lines lw 1.5 lc rgb '[colour $corner]' title '$corner'"
-    }
+    set lines [frequency_curves density density]
     return [plot noise 800,440 [join [list \
         "set logscale xy" \
         "set format x '10^{%L}'" \
@@ -364,11 +352,7 @@ proc generate::block_reports {} {
 proc generate::model_parameters {} {
     variable corners
     variable ci
-    variable model_built
     set result {}
-    if {!$model_built} {
-        return $result
-    }
     foreach corner $corners {
         foreach sampling {0 1} {
             set file [file join [run_folder $ci model $corner [list sampling $sampling]] parameters.txt]
@@ -399,9 +383,6 @@ proc generate::main {arguments} {
     set curve_source [text::source [path sweeps datasheet.toml]]
     set curve_values [report::values [path $curves spec values.csv]]
 
-    # the model's files are required once signoff/rhiba.toml has its bench
-    variable model_built [expr {"model" in [sheet::benches [path signoff rhiba.toml]]}]
-
     set codes [code_readings]
     set images [dict create \
         step [step_plot] loop [loop_plot] wake [wake_plot] codes [code_plot $codes] \
@@ -413,7 +394,7 @@ proc generate::main {arguments} {
     set text [text::document [dict create \
         report $report values $values locked $locked own $own source $source \
         curve_source $curve_source curve_values $curve_values curve_command $curve_command \
-        codes $codes images $images layouts $layouts blocks $blocks model $model model_built $model_built \
+        codes $codes images $images layouts $layouts blocks $blocks model $model \
         ports [sheet::ports [path spice rhiba.spice] rhiba]]]
     sheet::write_file [path $output] $text
     puts "$output written from $ci and $curves"

@@ -409,7 +409,7 @@ proc text::power_section {data} {
     append text [table {Parameter Min Typ Max Unit Limit} $rows]
     append text "\n!\[Wake-up from out at vss and at vdd\]([image [dict get $images wake]])\n\n"
     append text "Wake-up at the three corners with the switch open, from out at vss and at vdd, on the [dict get $data curve_source] layout (the curve run, bench wakeup). "
-    append text [model_caption $data "The dashed curves are the model's, from the model bench of `signoff run signoff/rhiba.toml`. "]
+    append text "The dashed curves are the model's, from the model bench of `signoff run signoff/rhiba.toml`. "
     append text "The right-hand panel shows the last millivolts.\n\n"
     return $text
 }
@@ -421,7 +421,7 @@ proc text::step_section {data} {
     append text "The worst settling time is [figure $data settle] and the least phase margin is [figure $data pm], both on the [dict get $data source] layout from `signoff run signoff/rhiba.toml`.\n\n"
     append text "!\[Step response\]([image [dict get $images step]])\n\n"
     append text "The rising 100 mV step at the three corners with the switch open, on the [dict get $data curve_source] layout (the curve run, bench step). "
-    append text [model_caption $data "The dashed curves are the model's response to the same step, from the model bench of `signoff run signoff/rhiba.toml`. "]
+    append text "The dashed curves are the model's response to the same step, from the model bench of `signoff run signoff/rhiba.toml`. "
     append text "The right-hand panel shows the distance from the final value against the 0.1% band.\n\n"
     append text "!\[Loop gain and phase\]([image [dict get $images loop]])\n\n"
     append text "Loop gain and phase in unity gain with the input at 0.8 V, broken by a probe between out and sense, with 10 pF (switch open, solid) and 12 pF (switch closed, dashed), on the [dict get $data curve_source] layout (the curve run, bench bode).\n\n"
@@ -494,7 +494,7 @@ proc text::layout_section {data} {
     set layouts [dict get $data layouts]
     set text "## Layout\n\n"
     append text "Each leaf block is drawn by a Magic Tcl script in layout/ from the PDK's device generators, with every port labelled on metal in its top cell. "
-    append text "The input pair is a common-centroid quad of self-cascode halves with dummies, M3 and M4 are interdigitated, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. "
+    append text "The input pair is a common-centroid quad of self-cascode halves with dummies, M3 and M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. "
     append text "The top-level wiring between the blocks is not drawn.\n\n"
     set rows {}
     set total 0.0
@@ -520,20 +520,8 @@ proc text::layout_section {data} {
     return $text
 }
 
-proc text::model_caption {data sentence} {
-    if {[dict get $data model_built]} {
-        return $sentence
-    }
-    return "No model curve is drawn, because signoff/rhiba.toml has no model bench yet. "
-}
-
 proc text::model_section {data} {
     set text "## Model\n\n"
-    if {![dict get $data model_built]} {
-        append text "The real-number SystemVerilog model of wake-up delay, slew, offset and single-pole settling is not built yet. "
-        append text "signoff/rhiba.toml has no model bench, so this datasheet gives no model parameter, and the row `model` is open in signoff/pending.\n\n"
-        return $text
-    }
     append text "The real-number SystemVerilog model describes rhiba at the converter's level: after a wake-up delay the output follows the input plus the offset through a single pole, limited to the slew rate. "
     append text "Its parameters are fitted at each corner and load from a transient of the transistors in the model bench of `signoff run signoff/rhiba.toml` (build/signoff/rhiba/spec/model/CORNER_sampling_S/parameters.txt), on the [dict get $data source] layout.\n\n"
     set rows {}

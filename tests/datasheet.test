@@ -117,13 +117,6 @@ test cells {only a cell with a layout and parasitics is extracted} -body {
     list [dict get $cells library] [dict get $cells extracted] [text::source [case datasheet_cells.toml]]
 } -result {{rhiba_amp rhiba_bias} rhiba_amp {extracted, with the schematic of rhiba_bias}}
 
-test benches {bench names, comments and other entries left out} -body {
-    sheet::benches [case datasheet_cells.toml]
-} -result {loop model}
-test benches-missing {a missing configuration fails} -body {
-    catch {sheet::benches [case absent.toml]}
-} -result 1
-
 # figures as the datasheet prints them
 test number {three significant digits with trailing zeros} -body {
     list [text::number 193.712] [text::number 1.30191] [text::number -0.445] [text::number 0.00723683] [text::number 11332.1]

@@ -21,41 +21,50 @@ The output is sensed at the load through its own pin (sense), so the loop is clo
 
 ## Results
 
-All figures below come from `signoff run signoff/rhiba.toml` on this release (build/signoff/rhiba/spec/table.md of that run). The three leaf blocks are drawn, and every row runs on their extracted netlists (capacitance only, from `signoff extract`), joined by the top-level wiring of spice/rhiba.spice. That wiring is not drawn, so its estimated wire loads between the blocks (15 to 30 fF a net) stay. Each figure is the worst over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case rppd and MIM) and fast (ff, 1.32 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed, at code 1000b unless the row says otherwise.
+All figures below come from `signoff run signoff/rhiba.toml` on this release (build/signoff/rhiba/spec/table.md of that run), and the table repeats the summary of the datasheet, doc/datasheet.md, which is written from the same run. The three leaf blocks are drawn, and every row runs on their extracted netlists (capacitance only, from `signoff extract`), joined by the top-level wiring of spice/rhiba.spice. That wiring is not drawn, so its estimated wire loads between the blocks (15 to 30 fF a net) stay. Each figure is the worst over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case rppd and MIM) and fast (ff, 1.32 V, 85 C, best-case rppd and MIM), with the sampling switch open (10 pF) and closed (12 pF), at code 1000b unless the row says otherwise. The model row compares the real-number model with the extracted transistors.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| cycle_typ, error 400 ns after a step 3 us after release | at most 100 uV | 6 uV | typ | extracted |
-| cycle, the same at every corner | at most 100 uV | 11.2 uV | slow | extracted |
-| gain, open loop at vcm 0.75 and 0.85 V | at least 60 dB | 72.8 dB | slow, vcm 0.85 V | extracted |
-| gain_hot, the same at 85 C and 1.08 V at every process corner | at least 60 dB | 67.0 dB | ff, vcm 0.85 V | extracted |
-| pm, unity gain, 10 and 12 pF | at least 55 deg | 64.4 deg | fast, 12 pF | extracted |
-| settle, 100 mV step to 0.1% | at most 400 ns | 194 ns | slow, 10 pF | extracted |
-| wake, within 1 mV after release | at most 3 us | 1.30 us | slow | extracted |
-| startup, within 1 mV after the supply ramp | at most 3 us | 0.64 us | slow | extracted |
-| trim, reference after trim at 27 C, 1.2 V | within 5% | -0.45% | fast | extracted |
-| trim_mismatch, 10 samples | within 5% | -2.22% | typ | extracted |
-| pd, power-down supply current | at most 200 nA | 85 nA | fast | extracted |
-| power, active | at most 200 uW | 148 uW | typ | extracted |
-| offset sigma, 30 samples (stretch) | at most 3 mV | 1.02 mV | typ | extracted |
-| noise at 100 kHz, estimated from .noise (stretch) | at most 40 nV/rtHz | 32.3 nV/rtHz | fast | extracted |
-| untrimmed reference at code 1000b (reported) | none | -12.1% to +15.4% | slow, fast | extracted |
-| drift after trim over -20 to 85 C and 1.08 to 1.32 V (reported) | none | -20.7% to +29.8% | slow, cold; slow, hot | extracted |
-| model, 0.1% settling of the model against transistors | within 20% | not measured | the model is not built | |
-
-The project's own rows hold the output within 10 mV of the input at the end of the wake, startup, cycle and supply runs (0.19 mV worst), the output within 10 mV of its intended rail when power-down is released in the wake and cycle runs (0.95 mV worst), the bench load within 1% of 10 pF or 12 pF at each corner (0.69% worst), the sampling switch under 1 kOhm (436 Ohm at slow), every trim step under 5% (4.83% worst, at the top code), Rz within 3% of R/8 at every code (1.15% worst, at slow) and the start-up injector under 20 nA once the bias runs (7.2 pA at fast, mostly the drain junction's leakage).
+| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 10.1 uV | typ, 10 pF | extracted |
+| `cycle`, error 400 ns after a step | at most 100 uV | 17.7 uV | slow, 10 pF | extracted |
+| `gain`, open-loop DC gain | at least 60 dB | 72.8 dB | slow, 12 pF, input 0.85 V | extracted |
+| `pm`, phase margin | at least 55 deg | 64.1 deg | fast, 12 pF, input 0.85 V | extracted |
+| `settle`, settling time to 0.1% | at most 400 ns | 173 ns | slow, 10 pF | extracted |
+| `wake`, wake-up time | at most 3 us | 1.68 us | slow, 10 pF | extracted |
+| `startup`, start-up time | at most 3 us | 0.915 us | slow, 10 pF | extracted |
+| `trim`, reference current error, trimmed | -5 to 5 % | -0.446 % | fast, 12 pF, 27 C, 1.2 V | extracted |
+| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -2.14 % | typ, 27 C, 1.2 V, sample 4 | extracted |
+| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.4 % | slow, 10 pF, 27 C, 1.2 V (least) and fast, 12 pF, 27 C, 1.2 V (greatest) | extracted |
+| `drift`, trimmed reference current drift | none, reported | -20.7 to +29.8 % | slow, -20 C, 1.08 V (least) and slow, 85 C, 1.32 V (greatest) | extracted |
+| `pd`, supply current in power-down | at most 200 nA | 85.0 nA | fast, 10 pF | extracted |
+| `power`, active power | at most 200 uW | 148 uW | typ, 10 pF | extracted |
+| `offset`, input offset, sigma | at most 3 mV (stretch) | 1.12 mV | typ, 12 pF, sigma of 30 samples | extracted |
+| `noise`, input noise density | at most 40 nV/rtHz (stretch) | 32.3 nV/rtHz | fast, 10 pF | extracted |
+| `model`, model settling time against the transistors | -20 to 20 % | -13.2 % | typ, 12 pF | model against extracted |
+| `gain_hot`, open-loop DC gain, hot at low supply | at least 60 dB | 67.0 dB | fast, 10 pF, 85 C, input 0.85 V, 1.08 V | extracted |
+| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.188 mV | fast, 12 pF | extracted |
+| `wake_live`, output at the input, end of the wake-up run | at most 10 mV | 0.168 mV | fast, 12 pF | extracted |
+| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.953 mV | fast, 10 pF | extracted |
+| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.953 mV | fast, 10 pF | extracted |
+| `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.168 mV | fast, 12 pF | extracted |
+| `supply_live`, output at the input, active power run | at most 10 mV | 0.168 mV | fast, 12 pF | extracted |
+| `load`, bench load against 10 pF or 12 pF | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
+| `ron`, sampling switch on-resistance | at most 1000 Ohm | 434 Ohm | slow, 12 pF, input 0.75 V | extracted |
+| `trim_step`, trim step | at most 5 % | 4.83 % | typ | extracted |
+| `rz_tracking`, Rz against R/8 | -3 to 3 % | 1.15 % | slow | extracted |
+| `injector`, start-up injector current | at most 20 nA | 0.00724 nA | fast | extracted |
 
 Outside CI, `make crossings` ran each block's shortest bench at five crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V) and at codes 0 and 15, 132 runs on the extracted netlists. All 252 figures are met. The least margins there are 61.7 deg of phase margin (ff cold at 1.32 V, 12 pF), 65.3 dB of gain (ss hot at 1.08 V, code 15), 211 ns of settling (ss hot at 1.08 V, code 0), 1.89 us of wake-up (slow, code 0) and 97 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again at reltol 1e-6 at typ and slow, and no figure moved by more than 0.6% (doc/tolerance.md).
 
-The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off; this release ends SIGNOFF OPEN, with the open items in signoff/pending.
+The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration in signoff/. signoff/pending keeps one row of the project's own, rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead.
 
 ## Layout
 
-Each leaf block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, MA sits in common centroid with the four MB units, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. Every port is labelled on metal in the top cell.
+Each leaf block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, MA sits in common centroid with the four MB units, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. Every port is labelled on metal in the top cell.
 
 | Block | Area | Wiring capacitance | Own row on the extracted block | Worst |
 |---|---|---|---|---|
-| rhiba_amp | 11332 um2 | 405 fF | open-loop gain with 10 pF and Rz on out, at least 60 dB | 71.0 dB, slow, vcm 0.85 V |
+| rhiba_amp | 13516 um2 | 440 fF | open-loop gain with 10 pF and Rz on out, at least 60 dB | 70.9 dB, slow, vcm 0.85 V |
 | rhiba_bias | 2573 um2 | 156 fF | test-pin current at code 1000b, 2.4 to 7.2 uA | 2.76 uA, slow |
 | rhiba_trim | 12315 um2 | 1075 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
 
