@@ -171,7 +171,7 @@ The input-referred noise density in unity gain, an estimate from .noise that inc
 
 ## Layout
 
-Each leaf block is drawn by a Magic Tcl script in layout/ from the PDK's device generators, with every port labelled on metal in its top cell. The input pair is a common-centroid quad of self-cascode halves with dummies, M3 and M4 are interdigitated, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. The top-level wiring between the blocks is not drawn.
+Each leaf block is drawn by a Magic Tcl script in layout/ from the PDK's device generators, with every port labelled on metal in its top cell. The input pair is a common-centroid quad of self-cascode halves with dummies, M3 and M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. The top-level wiring between the blocks is not drawn.
 
 Areas, wiring capacitance and each block's own row come from `signoff run signoff/CELL.toml` on each block (build/signoff/CELL/report.json), which runs DRC with the PDK's deck, LVS against spice/CELL.spice and the row on the extracted block. The sizes are the bounding boxes of build/gds/CELL.gds.
 
