@@ -33,16 +33,13 @@ if {[catch {
 
     set small_times {}
     foreach start $model::small {
-        set index [lsearch -index 0 -real $model::sequence $start]
-        set level [lindex $model::sequence $index 1]
-        set before [lindex $model::sequence [expr {$index - 1}] 1]
-        set band [expr {abs($level - $before) * 1e-3}]
+        lassign [model::edge $start] before level band
         lappend small_times [model::settle $steps $start [expr {$start + 1e-6}] [model::final $figures $level] $band]
     }
     set rates {rise {} fall {}}
     foreach start [concat $model::main $model::large] {
-        set index [lsearch -index 0 -real $model::sequence $start]
-        set direction [expr {[lindex $model::sequence $index 1] > [lindex $model::sequence [expr {$index - 1}] 1] ? "rise" : "fall"}]
+        lassign [model::edge $start] before level
+        set direction [expr {$level > $before ? "rise" : "fall"}]
         dict lappend rates $direction [model::rate $steps $start [expr {$start + 1e-6}] $model::window]
     }
     set parameters [model::fit $small_times [dict get $rates rise] [dict get $rates fall] $offset]
@@ -92,10 +89,7 @@ foreach name {vss vdd} transistors $wake_transistors model $wake_model {
 
 # the 100 mV step, 0.1 percent settling
 foreach start $model::main {
-    set index [lsearch -index 0 -real $model::sequence $start]
-    set level [lindex $model::sequence $index 1]
-    set before [lindex $model::sequence [expr {$index - 1}] 1]
-    set band [expr {abs($level - $before) * 1e-3}]
+    lassign [model::edge $start] before level band
     set stop [expr {$start + 1e-6}]
     if {[catch {
         set transistors [model::settle $steps $start $stop [model::final $figures $level] $band]

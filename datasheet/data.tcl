@@ -4,13 +4,12 @@ namespace eval sheet {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# the sweep report's reader, which datasheet/generate.tcl and the tests source beside this file
 proc sheet::read_file {path} {
-    if {![file isfile $path] || ![file readable $path]} {
+    if {![file isfile $path]} {
         error "cannot read $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [report::read_file $path]
     if {[string trim $text] eq ""} {
         error "$path is empty"
     }
@@ -95,39 +94,6 @@ proc sheet::columns {table indexes {shift 0.0} {scale 1.0} {from -Inf} {to Inf}}
         error "no row of the table lies between $from and $to"
     }
     return $picked
-}
-
-# lines "NAME VALUE" in SI units, with # comments
-proc sheet::parameters {path} {
-    variable number
-    set parameters [dict create]
-    foreach line [split [read_file $path] \n] {
-        set line [string trim [regsub {#.*} $line {}]]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
-            error "garbled parameter line in $path: '$line'"
-        }
-        lassign $fields name value
-        if {[dict exists $parameters $name]} {
-            error "parameter $name given twice in $path"
-        }
-        dict set parameters $name [expr {double($value)}]
-    }
-    if {[dict size $parameters] == 0} {
-        error "$path holds no parameter"
-    }
-    return $parameters
-}
-
-proc sheet::require {parameters names source} {
-    foreach name $names {
-        if {![dict exists $parameters $name]} {
-            error "$source has no parameter $name"
-        }
-    }
 }
 
 # ports of a subcircuit, continuation lines included

@@ -3,6 +3,7 @@ source [file join $root datasheet data.tcl]
 source [file join $root datasheet text.tcl]
 source [file join $root sweeps report.tcl]
 source [file join $root trim trim.tcl]
+source [file join $root model fit.tcl]
 
 namespace eval generate {
     variable corners {typ slow fast}
@@ -356,8 +357,9 @@ proc generate::model_parameters {} {
     foreach corner $corners {
         foreach sampling {0 1} {
             set file [file join [run_folder $ci model $corner [list sampling $sampling]] parameters.txt]
-            set parameters [sheet::parameters $file]
-            sheet::require $parameters {tau slew_rise slew_fall offset delay} $file
+            if {[catch {model::parse_parameters [model::contents $file]} parameters]} {
+                error "$file: $parameters"
+            }
             lappend result [list $corner $sampling $parameters]
         }
     }

@@ -123,25 +123,6 @@ proc model::head {text stop} {
     return [join $lines \n]\n
 }
 
-proc model::value {samples time} {
-    set previous [lindex $samples 0]
-    if {$time <= [lindex $previous 0]} {
-        return [lindex $previous 1]
-    }
-    foreach sample [lrange $samples 1 end] {
-        lassign $sample now level
-        if {$now >= $time} {
-            lassign $previous before old
-            if {$now == $before} {
-                return $level
-            }
-            return [expr {$old + ($level - $old) * ($time - $before) / ($now - $before)}]
-        }
-        set previous $sample
-    }
-    return [lindex $previous 1]
-}
-
 # time from start to the last sample before stop that lies outside final +- band
 proc model::settle {samples start stop final band} {
     if {[lindex $samples end 0] < $stop - 1e-12} {
@@ -184,6 +165,18 @@ proc model::rate {samples start stop window} {
         }
     }
     return $steepest
+}
+
+# the step of the sequence at a time: the level before it, the level after it, and the 0.1 percent band
+proc model::edge {start} {
+    variable sequence
+    set index [lsearch -index 0 -real $sequence $start]
+    if {$index < 1} {
+        error "no step of the input at $start s"
+    }
+    set before [lindex $sequence [expr {$index - 1}] 1]
+    set level [lindex $sequence $index 1]
+    return [list $before $level [expr {abs($level - $before) * 1e-3}]]
 }
 
 # the pole is the single pole that settles the slower small step to 0.1 percent in the same

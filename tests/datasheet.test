@@ -58,24 +58,6 @@ test columns-absent {a column beyond the table fails} -body {
     catch {sheet::columns [sheet::table [case datasheet_pairs.txt]] {0 4}}
 } -result 1
 
-# model parameters
-test parameters {known answer with comments} -match near -body {
-    set parameters [sheet::parameters [case datasheet_parameters.txt]]
-    list [dict get $parameters tau] [dict get $parameters slew_rise] [dict get $parameters offset] [dict size $parameters]
-} -result {2.5e-8 4.0e6 -1.2e-4 5}
-test parameters-garbled {a line of three fields fails} -body {
-    catch {sheet::parameters [case datasheet_parameters_garbled.txt]}
-} -result 1
-test parameters-twice {a parameter given twice fails} -body {
-    catch {sheet::parameters [case datasheet_parameters_twice.txt]}
-} -result 1
-test parameters-missing {a missing file fails} -body {
-    catch {sheet::parameters [case absent.txt]}
-} -result 1
-test parameters-required {a parameter that the table needs and the file lacks fails} -body {
-    catch {sheet::require [sheet::parameters [case datasheet_parameters.txt]] {tau delay gain} file}
-} -result 1
-
 # worst, least, greatest and typical, in both orders
 test spread-min {a lower limit: the least is the worst} -body {
     list [spread_of gain {min 60}] [spread_of gain_reversed {min 60}]

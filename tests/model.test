@@ -22,6 +22,16 @@ proc settling {samples start level} {
     return [model::settle $samples $start [expr {$start + 1e-6}] $level 100e-6]
 }
 
+# the last sample at or before a time
+proc level {samples time} {
+    set result [lindex $samples 0 1]
+    foreach sample $samples {
+        if {[lindex $sample 0] > $time} break
+        set result [lindex $sample 1]
+    }
+    return $result
+}
+
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
@@ -66,8 +76,8 @@ test model-edges-unequal {the slower rising slew makes the rising edge the slowe
 
 test model-wake {the output holds through the delay, then settles to inp plus the offset} -body {
     set samples [model::icarus $root $work wake [case model_wake.txt] {{0 0.8}} 0.0 2e-6]
-    list [near [model::value $samples 0.59e-6] 0.0 1e-9] [expr {[model::value $samples 0.62e-6] > 0.01}] \
-        [near [model::value $samples 2e-6] 0.8015 1e-6]
+    list [near [level $samples 0.59e-6] 0.0 1e-9] [expr {[level $samples 0.62e-6] > 0.01}] \
+        [near [level $samples 2e-6] 0.8015 1e-6]
 } -result {1 1 1}
 
 test model-unknown {out is never x, z, NaN or outside the rails after pd is released} -body {
@@ -103,6 +113,15 @@ test rate-ramp {a 3 V/us ramp reads 3 V/us either way} -body {
 test rate-pole {a single pole's steepest slope is the step over tau} -body {
     near [model::rate [pole 20e-9] 1e-6 2e-6 1e-9] [expr {0.1 / 20e-9 * (1 - exp(-0.05)) / 0.05}] 1e3
 } -result 1
+
+test edge-levels {the 100 mV falling step: 0.85 V before, 0.75 V after, a 100 uV band} -body {
+    lassign [model::edge 7e-6] before level band
+    list $before $level [near $band 100e-6 1e-12]
+} -result {0.85 0.75 1}
+
+test edge-missing {a time that is no step of the input fails} -body {
+    model::edge 2e-6
+} -returnCodes error -result {no step of the input at 2e-6 s}
 
 # fit, both orders where it picks the larger
 test fit-pole {tau is the slower small step's time over ln(1000), in either order} -body {
@@ -152,6 +171,10 @@ test parameters-missing-file {a missing parameter file fails the run} -body {
 test parameters-garbled {a garbled parameter file fails the run} -body {
     model::icarus $root $work garbled [case model_garbled.txt] {{0 0.8}} 0.0 1e-6
 } -returnCodes error -result {garbled parameter line: 'slew_rise 3,0e6'}
+
+test parameters-twice {a parameter file that gives tau twice fails the run} -body {
+    model::parse_parameters [model::contents [case model_twice.txt]]
+} -returnCodes error -result {parameter tau given twice}
 
 test parameters-missing {a parameter file without slew_fall fails the run} -body {
     model::parse_parameters [model::contents [case model_missing.txt]]
