@@ -139,9 +139,9 @@ set foot {w 2 l 0.13 nf 1}
 set unit {w 2 l 1 nf 1}
 set lower {w 4 l 2 nf 2}
 set upper {w 8 l 0.5 nf 4}
-set load {w 5 l 1 nf 4}
-set output {w 5 l 1 nf 48}
-set pdummy {w 5 l 1 nf 1}
+set load {w 7.5 l 1 nf 4}
+set output {w 7.5 l 1 nf 48}
+set pdummy {w 7.5 l 1 nf 1}
 
 set y_ptap_bottom 0.3
 set top [channel chan_0 0.6 {pd_b}]
@@ -230,7 +230,7 @@ set top [row $top up $pmos_gap [list \
     xm3b sg13_lv_pmos $load \
     xdummy_load2 sg13_lv_pmos $pdummy \
     - 1.0 - \
-    xm9 sg13_lv_pmos {w 5 l 1 nf 1} \
+    xm9 sg13_lv_pmos {w 7.5 l 1 nf 1} \
     xmc2 sg13_lv_pmos {w 0.5 l 0.13 nf 1} \
     xmc1 sg13_lv_pmos {w 0.5 l 0.13 nf 1}]]
 

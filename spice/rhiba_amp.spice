@@ -13,8 +13,8 @@ xm2c stage1 inp mid2 vss sg13_lv_nmos w=32u l=0.5u ng=4 $ upper half, 16 times t
 xm2d stage1 inp mid2 vss sg13_lv_nmos w=32u l=0.5u ng=4 $ upper half, 16 times the w/l of the lower
 
 * mirror load
-xm3 mirror mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2, density copied by m6
-xm4 stage1 mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 um2, density copied by m6
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=60u l=1u ng=8 $ 60 um2, density copied by m6
+xm4 stage1 mirror vdd vdd sg13_lv_pmos w=60u l=1u ng=8 $ 60 um2, density copied by m6
 
 * tail
 * the units of each group share one foot node, so that the layout draws them as one row
@@ -28,32 +28,33 @@ xm5_3 tail nbias foot5 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
 xf5_3 foot5 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
 * output stage
-* m6 runs at half the first cut's density, so that its vsg and vdsat leave the pair and m6
-* saturated at 85 c and 1.08 v with the output at 0.85 v
-xm6_0 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_1 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_2 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_3 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_4 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_5 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_6 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_7 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_8 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_9 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_10 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_11 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_12 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_13 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_14 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_15 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_16 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_17 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_18 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_19 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_20 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_21 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_22 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
-xm6_23 out stage1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ half of m4, 24 for 96 uA
+* m6 and the mirror run at a third of the first cut's density, so that their vsg and vdsat
+* leave the pair and m6 saturated at 85 c and 1.08 v with the output at 0.85 v, fast nmos
+* and slow pmos included
+xm6_0 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_1 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_2 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_3 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_4 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_5 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_6 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_7 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_8 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_9 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_10 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_11 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_12 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_13 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_14 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_15 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_16 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_17 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_18 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_19 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_20 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_21 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_22 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
+xm6_23 out stage1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 $ half of m4, 24 for 96 uA
 * the sink is cascoded because the nmos output conductance alone leaves the gain under 60 dB at slow
 xm8 out cascode sink vss sg13_lv_nmos w=40u l=0.5u ng=8 $ cascode, short for low gate load
 xm7_0 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
@@ -106,7 +107,7 @@ xm7_23 sink nbias foot7 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit
 xf7_23 foot7 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
 
 * cascode bias
-xm9 cascode mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ one finger of m3, 1 uA
+xm9 cascode mirror vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ one finger of m3, 1 uA
 xm10 cascode cascode replica vss sg13_lv_nmos w=0.7u l=0.5u ng=1 $ density of m8
 xm11 replica replica foot11 vss sg13_lv_nmos w=2u l=1u ng=1 $ nbias unit, sets the m7 drain
 xf11 foot11 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ unit foot
@@ -136,10 +137,10 @@ xdummy_lower1 vss vss vss vss sg13_lv_nmos w=8u l=2u ng=2 $ beside xm1a
 xdummy_lower2 vss vss vss vss sg13_lv_nmos w=8u l=2u ng=2 $ beside xm1b
 xdummy_upper1 vss vss vss vss sg13_lv_nmos w=32u l=0.5u ng=4 $ beside xm1c
 xdummy_upper2 vss vss vss vss sg13_lv_nmos w=32u l=0.5u ng=4 $ beside xm1d
-xdummy_load1 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm3
-xdummy_load2 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm3
-xdummy_output1 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, first row
-xdummy_output2 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, first row
-xdummy_output3 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, second row
-xdummy_output4 vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ beside xm6, second row
+xdummy_load1 vdd vdd vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ beside xm3
+xdummy_load2 vdd vdd vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ beside xm3
+xdummy_output1 vdd vdd vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ beside xm6, first row
+xdummy_output2 vdd vdd vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ beside xm6, first row
+xdummy_output3 vdd vdd vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ beside xm6, second row
+xdummy_output4 vdd vdd vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 $ beside xm6, second row
 .ends
