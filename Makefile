@@ -8,15 +8,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: typ corners trim test test-tcl signoff layout pex rules crossings tolerance model datasheet clean
 
-typ:
+typ: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
 
-corners:
+corners: layout
 	signoff run $(CONFIG) --only spec -v
 
-trim:
+trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at temp=27 --at vdd=1.2
 
 test: test-tcl rules
@@ -85,19 +85,20 @@ DATASHEET_BENCHES := step bode wakeup psrr density codes drift
 DATASHEET_SIM := signoff sim sweeps/datasheet.toml $(DATASHEET_BENCHES) --corner typ,slow,fast --out build/signoff/datasheet
 DATASHEET_JOBS ?= 3
 
-# the CI run and the block runs are made only where their reports are missing; an open or failed
-# run still has figures, and the datasheet prints them with its verdict
-datasheet: layout
+# a sign-off report is run again whenever it is older than anything that it simulates or judges;
+# an open or failed run still has figures, and the datasheet prints them with its verdict
+REPORTS := $(CONFIG:signoff/%.toml=build/signoff/%/report.json) $(DRAWN:%=build/signoff/%/report.json)
+SIMULATED := $(wildcard spice/*.spice benches/* trim/*.tcl model/*) signoff/rhiba.limits.toml $(DRAWN:%=build/gds/%.gds)
+
+build/signoff/%/report.json: signoff/%.toml $(SIMULATED)
+	@echo "signoff run $<"
+	@status=0; signoff run $< > build/$*.signoff.log 2>&1 || status=$$?; \
+	tail -n 1 build/$*.signoff.log; \
+	[ $$status -le 1 ] && [ -s $@ ] || { echo "make datasheet: signoff run $< gave no report" >&2; exit 1; }
+
+datasheet: layout $(REPORTS)
 	@command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing" >&2; exit 1; }
-	@for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
-		name=$$(basename $$config .toml); \
-		[ -s build/signoff/$$name/report.json ] && continue; \
-		echo "signoff run $$config"; \
-		status=0; signoff run $$config > build/$$name.signoff.log 2>&1 || status=$$?; \
-		tail -n 1 build/$$name.signoff.log; \
-		[ $$status -le 1 ] || exit $$status; \
-	done
 	@echo "$(DATASHEET_SIM)"
 	@$(DATASHEET_SIM) -j $(DATASHEET_JOBS) > build/datasheet.sim.log 2>&1 || { tail -n 20 build/datasheet.sim.log; exit 1; }
 	PYTHON_EXE=$(PYTHON_EXE) PDK_ROOT=$(PDK_ROOT) tclsh datasheet/generate.tcl "$(DATASHEET_SIM)"

@@ -46,9 +46,24 @@ end
 if down < 0
   let down = 0
 end
+
+* the same for 0.01 percent, where a slow tail of about 30 uV decides
+let finerise = time * rising * (abs(v(out) - $high) gt 10e-6)
+let finefall = time * falling * (abs(v(out) - $low) gt 10e-6)
+let upfine = (vecmax(finerise) - 3u)*1e9
+let downfine = (vecmax(finefall) - 4u)*1e9
+if upfine < 0
+  let upfine = 0
+end
+if downfine < 0
+  let downfine = 0
+end
+
 echo "rising edge"
 echo "settle_ns = $&up"
+echo "settle_fine_ns = $&upfine"
 echo "falling edge"
 echo "settle_ns = $&down"
+echo "settle_fine_ns = $&downfine"
 .endc
 .end
