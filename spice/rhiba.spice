@@ -5,10 +5,13 @@ xbias vdd vss pd pd_b degen nbias itest rhiba_bias
 xtrim vdd vss trim3 trim2 trim1 trim0 degen comp out rhiba_trim
 xamp vdd vss inp sense out comp pd_b nbias rhiba_amp
 
-* estimated wire loads, removed as each block is drawn
-cw_degen degen vss 15f
-cw_nbias nbias vss 25f
-cw_pd_b pd_b vss 30f
-cw_comp comp vss 20f
-cw_out out vss 25f
+* antenna diodes at the pins that reach only gates, because the chip's router may bring
+* them in on long metal
+xd_inp vss inp dantenna l=0.78u w=0.78u $ the kit's antenna diode
+xd_sense vss sense dantenna l=0.78u w=0.78u $ the kit's antenna diode
+xd_pd vss pd dantenna l=0.78u w=0.78u $ the kit's antenna diode
+xd_trim3 vss trim3 dantenna l=0.78u w=0.78u $ the kit's antenna diode
+xd_trim2 vss trim2 dantenna l=0.78u w=0.78u $ the kit's antenna diode
+xd_trim1 vss trim1 dantenna l=0.78u w=0.78u $ the kit's antenna diode
+xd_trim0 vss trim0 dantenna l=0.78u w=0.78u $ the kit's antenna diode
 .ends rhiba
