@@ -1,7 +1,8 @@
 CONFIG := signoff/rhiba.toml
 CORNER ?= typ
 TYPICAL_BENCHES := cycle loop settle wake supply
-DRAWN := rhiba_amp rhiba_bias rhiba_trim
+LEAVES := rhiba_amp rhiba_bias rhiba_trim
+DRAWN := $(LEAVES) rhiba
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -46,9 +47,17 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 
 build/gds/rhiba_trim.gds: layout/rhiba_trim_extblock.py
 
+# the macro reads the leaves' GDS and writes its LEF abstract beside its GDS
+build/gds/rhiba.gds: layout/rhiba.tcl layout/draw.tcl $(LEAVES:%=build/gds/%.gds)
+	@mkdir -p build/gds build/lef && rm -f $@ build/lef/rhiba.lef
+	$(MAGIC) layout/rhiba.tcl > build/rhiba.magic.log 2>&1 || (cat build/rhiba.magic.log; exit 1)
+	@test -s $@ || (cat build/rhiba.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
+	@test -s build/lef/rhiba.lef || (cat build/rhiba.magic.log; echo "make layout: build/lef/rhiba.lef was not written" >&2; exit 1)
+
 pex: layout
 	@for cell in $(DRAWN); do \
-		signoff extract signoff/$$cell.toml $$cell > build/$$cell.extract.log 2>&1 || { cat build/$$cell.extract.log; exit 1; }; \
+		config=signoff/$$cell.toml; [ $$cell = rhiba ] && config=signoff/rhiba_macro.toml; \
+		signoff extract $$config $$cell > build/$$cell.extract.log 2>&1 || { cat build/$$cell.extract.log; exit 1; }; \
 		awk -v cell=$$cell '/^Cw/ { total += $$4; count++ } END { if (!count) exit 1; printf "%s: %.1f fF of wiring capacitance in %d capacitors\n", cell, total*1e15, count }' \
 			build/extracted/$$cell.spice || { echo "make pex: no wiring capacitance in build/extracted/$$cell.spice" >&2; exit 1; }; \
 	done
@@ -87,7 +96,7 @@ DATASHEET_JOBS ?= 3
 
 # a sign-off report is run again whenever it is older than anything that it simulates or judges;
 # an open or failed run still has figures, and the datasheet prints them with its verdict
-REPORTS := $(CONFIG:signoff/%.toml=build/signoff/%/report.json) $(DRAWN:%=build/signoff/%/report.json)
+REPORTS := $(CONFIG:signoff/%.toml=build/signoff/%/report.json) $(LEAVES:%=build/signoff/%/report.json) build/signoff/rhiba_macro/report.json
 SIMULATED := $(wildcard spice/*.spice benches/* trim/*.tcl model/*) signoff/rhiba.limits.toml $(DRAWN:%=build/gds/%.gds)
 
 build/signoff/%/report.json: signoff/%.toml $(SIMULATED)

@@ -32,9 +32,13 @@ if {[catch {
     set live [model::final $figures 0.8]
 
     set small_times {}
-    foreach start $model::small {
-        lassign [model::edge $start] before level band
-        lappend small_times [model::settle $steps $start [expr {$start + 1e-6}] [model::final $figures $level] $band]
+    foreach fraction $model::bands {
+        foreach start $model::small {
+            lassign [model::edge $start] before level
+            set band [expr {abs($level - $before) * $fraction}]
+            dict lappend small_times $fraction \
+                [model::settle $steps $start [expr {$start + 1e-6}] [model::final $figures $level] $band]
+        }
     }
     set rates {rise {} fall {}}
     foreach start [concat $model::main $model::large] {

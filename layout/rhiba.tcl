@@ -77,17 +77,29 @@ proc name {net layer x y} {
     label $net c $layer
 }
 
-# the kit's antenna diode, with its own substrate tie ring and its cathode brought up to metal2,
-# and vias from there to the pin's metal
-proc diode {name x y top} {
+# a pin on metal that reaches the macro's edge, labelled over its whole stub
+proc edge_pin {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box values {*}[snap $x0 $y0 $x1 $y1]
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+# the kit's p+ antenna diode in its own n-well, its anode brought up to metal2 and on to the
+# pin's metal, and its n-well tie ring carried on metal1 to a via stack on the vdd ring at x_vdd
+proc diode {name x y top x_vdd} {
     box values {*}[snap $x $y $x $y]
-    magic::gencell sg13g2::dantenna $name w 0.78 l 0.78
+    magic::gencell sg13g2::dpantenna $name w 0.78 l 0.78
     select cell $name
     lassign [box values] x0 y0 x1 y1
     select clear
     set cx [expr {($x0 + $x1) / 2}]
     set cy [expr {($y0 + $y1) / 2}]
     stack $cx $cy 2 $top
+    rect m1 [expr {$cx + 0.7}] [expr {$cy - 0.2}] $x_vdd [expr {$cy + 0.2}]
+    stack $x_vdd $cy 1 5
     return [list $cx $cy]
 }
 
@@ -119,6 +131,7 @@ ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
 set vss_left [expr {$ring / 2}]
 set vdd_left [expr {$inset + $ring / 2}]
 set vdd_top [expr {$height - $inset - $ring / 2}]
+set vdd_right [expr {$width - $inset - $ring / 2}]
 
 # leaf rails to the ring
 
@@ -203,9 +216,10 @@ name out m5 [expr {$x_row - 20.0}] $y_column
 
 # pins
 
-# the supplies on the rings' topmetal1, where the chip's grid reaches them from above
-pin vss m6 [expr {$width / 2}] [expr {$ring / 2}] 0.5
-pin vdd m6 [expr {$width / 2}] [expr {$inset + $ring / 2}] 0.5
+# the supplies over the bottom side of each ring's topmetal1, where the chip's grid reaches
+# them from above
+edge_pin vss m6 0 0 $width $ring
+edge_pin vdd m6 $inset $inset [expr {$width - $inset}] [expr {$inset + $ring}]
 
 # out and sense side by side on the left edge, from the amplifier's risers on metal4
 lassign [at xamp 8.7 50.0] x y_out
@@ -213,17 +227,15 @@ foreach dy {-0.8 0 0.8} {
     via 3 $x [expr {$y_out + $dy}] 0.25
 }
 rect m4 0 [expr {$y_out - 1.0}] $x [expr {$y_out + 1.0}]
-rect m3 0 [expr {$y_out - 1.0}] 2.0 [expr {$y_out + 1.0}]
 via 3 1.0 $y_out 0.9
-pin out m3 0.5 $y_out 0.4
+edge_pin out m3 0 [expr {$y_out - 1.0}] 2.0 [expr {$y_out + 1.0}]
 
 lassign [at xamp 5.5 46.0] x y_sense
 stack $x $y_sense 3 4
 rect m4 0 [expr {$y_sense - 0.25}] $x [expr {$y_sense + 0.25}]
-rect m3 0 [expr {$y_sense - 0.4}] 1.0 [expr {$y_sense + 0.4}]
 via 3 0.5 $y_sense 0.25
-pin sense m3 0.3 $y_sense 0.2
-lassign [diode xd_sense 2.4 40.5 4] dx dy
+edge_pin sense m3 0 [expr {$y_sense - 0.4}] 1.0 [expr {$y_sense + 0.4}]
+lassign [diode xd_sense 1.0 40.5 4 $vdd_left] dx dy
 vbar m4 $dx $dy $y_sense 0.25
 
 # inp on the bottom edge at the left corner, away from out
@@ -231,10 +243,9 @@ lassign [at xamp 6.3 28.0] x y
 set x_inp 3.0
 stack $x $y 3 4
 path m4 0.25 [list $x $y $x_inp $y $x_inp 0.5]
-rect m3 [expr {$x_inp - 0.4}] 0 [expr {$x_inp + 0.4}] 1.0
 via 3 $x_inp 0.5 0.25
-pin inp m3 $x_inp 0.3 0.2
-lassign [diode xd_inp 2.4 13.5 4] dx dy
+edge_pin inp m3 [expr {$x_inp - 0.4}] 0 [expr {$x_inp + 0.4}] 1.0
+lassign [diode xd_inp 1.0 13.5 4 $vdd_left] dx dy
 hbar m4 $dx $x_inp $dy 0.25
 
 # pd and itest on the bottom edge right of the bias block, from its trunks on metal4
@@ -242,19 +253,17 @@ lassign [at xbias 8.5 52.81] x y
 set x_pd 148.0
 stack $x $y 2 4
 path m4 0.25 [list $x $y $x_pd $y $x_pd 0.5]
-rect m3 [expr {$x_pd - 0.4}] 0 [expr {$x_pd + 0.4}] 1.0
 via 3 $x_pd 0.5 0.25
-pin pd m3 $x_pd 0.3 0.2
-lassign [diode xd_pd 151.0 14.0 4] dx dy
+edge_pin pd m3 [expr {$x_pd - 0.4}] 0 [expr {$x_pd + 0.4}] 1.0
+lassign [diode xd_pd 151.0 14.0 4 $vdd_right] dx dy
 path m4 0.25 [list $dx $dy $x_pd $dy $x_pd $y]
 
 lassign [at xbias 32.84 38.15] x y
 set x_itest 153.0
 stack $x $y 2 4
 path m4 0.25 [list $x $y $x_itest $y $x_itest 0.5]
-rect m3 [expr {$x_itest - 0.4}] 0 [expr {$x_itest + 0.4}] 1.0
 via 3 $x_itest 0.5 0.25
-pin itest m3 $x_itest 0.3 0.2
+edge_pin itest m3 [expr {$x_itest - 0.4}] 0 [expr {$x_itest + 0.4}] 1.0
 
 # trim3 to trim0 straight down on metal3 from the trim block's tracks to the bottom edge,
 # each with its diode beside the bias block
@@ -263,12 +272,27 @@ foreach bit {trim3 trim2 trim1 trim0} y_track {-22.3 -23.1 -23.9 -24.7} {
     lassign [at xtrim -8.5 $y_track] x y
     via 2 $x $y 0.1
     rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
-    pin $bit m3 $x 0.3 0.1
-    lassign [diode xd_$bit 157.0 [expr {18.0 + 6.0 * $k}] 2] dx dy
+    edge_pin $bit m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 1.0
+    lassign [diode xd_$bit 157.0 [expr {18.0 + 6.0 * $k}] 2 $vdd_right] dx dy
     hbar m2 $dx $x $dy 0.15
     via 2 $x $dy 0.1
     incr k
 }
 
+# the abstract: metal5 to topmetal2 obstructed over the mim arrays, so that no chip wire runs
+# over stage1 and nbias, and the outline fixed at the rings' outer edge
+lassign [at xamp 1.6 92.59] x0 y0
+lassign [at xamp 76.7 167.69] x1 y1
+foreach layer {obsm5 obsm6 obsm7} {
+    tech unlock $layer
+    rect $layer $x0 $y0 $x1 $y1
+}
+box values 0 0 $width $height
+units internal
+property FIXED_BBOX [box values]
+units microns
+
 finish rhiba
+file mkdir ../../lef
+lef write ../../lef/rhiba.lef -pinonly
 quit -noprompt

@@ -13,6 +13,7 @@ namespace eval model {
         {0 0.8} {3e-6 0.81} {4e-6 0.8} {5e-6 0.75} {6e-6 0.85} {7e-6 0.75} {8e-6 0.7} {9e-6 0.9} {10e-6 0.7}
     }
     variable small {3e-6 4e-6}
+    variable bands {1e-3 3e-3 1e-2}
     variable main {6e-6 7e-6}
     variable large {9e-6 10e-6}
 }
@@ -179,21 +180,33 @@ proc model::edge {start} {
     return [list $before $level [expr {abs($level - $before) * 1e-3}]]
 }
 
-# the pole is the single pole that settles the slower small step to 0.1 percent in the same
-# time; the slew each way is the steepest slope of the steps that way
+# the pole: at each band (a fraction of the step), the single pole that settles the slower
+# small step into it in the same time, averaged over the bands, because the response rings
+# and a single crossing moves by half a ring period as a peak passes the band; the slew each
+# way is the steepest slope of the steps that way
 proc model::fit {small_times rise_rates fall_rates offset} {
-    foreach list [list $small_times $rise_rates $fall_rates] {
+    if {[llength $small_times] == 0 || [llength $small_times] % 2} {
+        error "the small steps' times are not pairs of band and time"
+    }
+    foreach list [list [dict values $small_times] $rise_rates $fall_rates] {
         if {[llength $list] == 0} {
             error "nothing to fit"
         }
-        foreach value $list {
+        foreach value [concat {*}$list] {
             if {$value <= 0} {
                 error "a settling time or slope is not positive: $value"
             }
         }
     }
+    set poles {}
+    dict for {band times} $small_times {
+        if {$band <= 0 || $band >= 1} {
+            error "a band is not a fraction of the step: $band"
+        }
+        lappend poles [expr {[tcl::mathfunc::max {*}$times] / log(1.0 / $band)}]
+    }
     return [dict create \
-        tau [expr {[tcl::mathfunc::max {*}$small_times] / log(1000.0)}] \
+        tau [expr {[tcl::mathop::+ {*}$poles] / [llength $poles]}] \
         slew_rise [tcl::mathfunc::max {*}$rise_rates] \
         slew_fall [tcl::mathfunc::max {*}$fall_rates] \
         offset $offset]
@@ -246,7 +259,7 @@ proc model::deck {root header netlist directory} {
         }
     }
     set lines [list "rhiba model fit: steps and wake-up on transistors" \
-        ".include $netlist" ".include $root/spice/rhiba.spice" ".include $root/benches/fixture.spice" \
+        ".include $netlist" ".include $root/benches/fixture.spice" \
         ".include $header" \
         ".param start=0" \
         "vsupply vdd 0 {vdd}" \

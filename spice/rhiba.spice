@@ -6,12 +6,13 @@ xtrim vdd vss trim3 trim2 trim1 trim0 degen comp out rhiba_trim
 xamp vdd vss inp sense out comp pd_b nbias rhiba_amp
 
 * antenna diodes at the pins that reach only gates, because the chip's router may bring
-* them in on long metal
-xd_inp vss inp dantenna l=0.78u w=0.78u $ the kit's antenna diode
-xd_sense vss sense dantenna l=0.78u w=0.78u $ the kit's antenna diode
-xd_pd vss pd dantenna l=0.78u w=0.78u $ the kit's antenna diode
-xd_trim3 vss trim3 dantenna l=0.78u w=0.78u $ the kit's antenna diode
-xd_trim2 vss trim2 dantenna l=0.78u w=0.78u $ the kit's antenna diode
-xd_trim1 vss trim1 dantenna l=0.78u w=0.78u $ the kit's antenna diode
-xd_trim0 vss trim0 dantenna l=0.78u w=0.78u $ the kit's antenna diode
+* them in on long metal; the n+ diode's model (tt = 0.7 us) stops ngspice's transient when
+* pd is released, so the p+ diode to vdd is used
+xd_inp inp vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
+xd_sense sense vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
+xd_pd pd vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
+xd_trim3 trim3 vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
+xd_trim2 trim2 vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
+xd_trim1 trim1 vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
+xd_trim0 trim0 vdd dpantenna l=0.78u w=0.78u $ p+ in its n-well, to vdd
 .ends rhiba

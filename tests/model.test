@@ -124,16 +124,30 @@ test edge-missing {a time that is no step of the input fails} -body {
 } -returnCodes error -result {no step of the input at 2e-6 s}
 
 # fit, both orders where it picks the larger
-test fit-pole {tau is the slower small step's time over ln(1000), in either order} -body {
-    set forward [model::fit {138.155e-9 150e-9} {3e6} {2e6} 0.0]
-    set backward [model::fit {150e-9 138.155e-9} {3e6} {2e6} 0.0]
-    list [near [dict get $forward tau] [expr {150e-9 / log(1000.0)}] 1e-15] \
-        [near [dict get $backward tau] [expr {150e-9 / log(1000.0)}] 1e-15]
+test fit-pole {a single pole of 20 ns gives 20 ns from every band} -body {
+    set times {}
+    foreach band {1e-3 3e-3 1e-2} {
+        dict set times $band [list [expr {20e-9 * log(1.0 / $band)}]]
+    }
+    near [dict get [model::fit $times {3e6} {2e6} 0.0] tau] 20e-9 1e-15
+} -result 1
+
+test fit-slower {each band takes the slower small step, in either order, and the bands are averaged} -body {
+    set forward [model::fit [list 1e-3 [list [expr {10e-9 * log(1000.0)}] [expr {30e-9 * log(1000.0)}]] \
+        1e-2 [list [expr {20e-9 * log(100.0)}] [expr {10e-9 * log(100.0)}]]] {3e6} {2e6} 0.0]
+    set backward [model::fit [list 1e-3 [list [expr {30e-9 * log(1000.0)}] [expr {10e-9 * log(1000.0)}]] \
+        1e-2 [list [expr {10e-9 * log(100.0)}] [expr {20e-9 * log(100.0)}]]] {3e6} {2e6} 0.0]
+    list [near [dict get $forward tau] 25e-9 1e-15] [near [dict get $backward tau] 25e-9 1e-15]
 } -result {1 1}
 
+test fit-garbled {an odd list of bands and times, a band outside (0, 1) or a zero time fails} -body {
+    list [catch {model::fit {1e-3} {3e6} {2e6} 0.0}] [catch {model::fit {2 {100e-9}} {3e6} {2e6} 0.0}] \
+        [catch {model::fit {1e-3 {0.0}} {3e6} {2e6} 0.0}] [catch {model::fit {} {3e6} {2e6} 0.0}]
+} -result {1 1 1 1}
+
 test fit-slew {each slew is the steeper of its two steps, in either order} -body {
-    set forward [model::fit {100e-9} {2.5e6 3.3e6} {2.1e6 2.7e6} 1e-4]
-    set backward [model::fit {100e-9} {3.3e6 2.5e6} {2.7e6 2.1e6} 1e-4]
+    set forward [model::fit {1e-3 {100e-9}} {2.5e6 3.3e6} {2.1e6 2.7e6} 1e-4]
+    set backward [model::fit {1e-3 {100e-9}} {3.3e6 2.5e6} {2.7e6 2.1e6} 1e-4]
     lmap value [list [dict get $forward slew_rise] [dict get $forward slew_fall] \
         [dict get $backward slew_rise] [dict get $backward slew_fall] [dict get $backward offset]] {expr {double($value)}}
 } -result {3300000.0 2700000.0 3300000.0 2700000.0 0.0001}

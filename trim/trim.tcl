@@ -133,7 +133,7 @@ proc trim::deck {root header netlist codelist {condition {}}} {
     set steps [llength $codelist]
     set stop [expr {$steps * $step_us}]
     set lines [list "rhiba trim sequence" \
-        ".include $netlist" ".include $root/spice/rhiba.spice" ".include $root/benches/fixture.spice" \
+        ".include $netlist" ".include $root/benches/fixture.spice" \
         ".include $header"]
     if {[dict exists $condition supply]} {
         lappend lines ".param vdd=[dict get $condition supply]"
