@@ -219,18 +219,19 @@ proc sheet::at {table from to point} {
     error "the table does not reach $point"
 }
 
-# the library's cells and those that a configuration simulates from their extracted layout
+# the library's cells and those that a configuration simulates from their extracted layout,
+# each cell's own entry taking the place of the library's
 proc sheet::cells {path} {
     set library {}
     set extracted {}
+    set shared [dict create]
     set block ""
     set entry [dict create]
     foreach line [concat [split [read_file $path] \n] {{[end]}}] {
         set line [string trim [regsub {#.*} $line {}]]
         if {[string index $line 0] eq "\["} {
-            if {$block eq "cell" && [dict exists $entry name] && [dict exists $entry layout]
-                    && [dict exists $entry parasitics] && [dict get $entry parasitics] ne ""} {
-                lappend extracted [dict get $entry name]
+            if {$block eq "cell" && [dict exists $entry name]} {
+                dict set cells [dict get $entry name] $entry
             }
             set block [string trim $line {[]}]
             set entry [dict create]
@@ -241,6 +242,8 @@ proc sheet::cells {path} {
         }
         if {$block eq "library" && $key eq "cells"} {
             set library [regexp -all -inline {[\w.-]+} [string trim $value {[]}]]
+        } elseif {$block eq "library"} {
+            dict set shared $key [string trim $value {"}]
         } elseif {$block eq "cell"} {
             dict set entry $key [string trim $value {"}]
         }
@@ -248,5 +251,94 @@ proc sheet::cells {path} {
     if {[llength $library] == 0} {
         error "$path lists no cells in \[library\]"
     }
+    foreach cell $library {
+        set settings $shared
+        if {[info exists cells] && [dict exists $cells $cell]} {
+            set settings [dict merge $shared [dict get $cells $cell]]
+        }
+        if {[dict exists $settings layout] && [dict exists $settings parasitics]
+                && [dict get $settings parasitics] ne ""} {
+            lappend extracted $cell
+        }
+    }
     return [dict create library $library extracted $extracted]
+}
+
+# a LEF abstract's outline and the metal and rectangle of each pin's first port
+proc sheet::lef {path} {
+    variable number
+    set size {}
+    set pins [dict create]
+    set pin ""
+    set layer ""
+    foreach line [split [read_file $path] \n] {
+        set fields [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $fields 0] {
+            SIZE {
+                lassign $fields - width by height
+                if {$by ne "BY" || ![regexp $number $width] || ![regexp $number $height]} {
+                    error "$path: unreadable SIZE line: [string trim $line]"
+                }
+                set size [list $width $height]
+            }
+            PIN {
+                set pin [lindex $fields 1]
+                set layer ""
+            }
+            LAYER {
+                set layer [lindex $fields 1]
+            }
+            RECT {
+                if {$pin eq "" || [dict exists $pins $pin]} {
+                    continue
+                }
+                set corners [lrange $fields 1 4]
+                if {[llength $corners] != 4 || [llength [lsearch -all -not -regexp $corners $number]] > 0} {
+                    error "$path: unreadable RECT of pin $pin: [string trim $line]"
+                }
+                if {$layer eq ""} {
+                    error "$path: pin $pin has a RECT before its LAYER"
+                }
+                dict set pins $pin [list $layer {*}$corners]
+            }
+            END {
+                if {$pin ne "" && [lindex $fields 1] eq $pin} {
+                    if {![dict exists $pins $pin]} {
+                        error "$path: pin $pin has no RECT"
+                    }
+                    set pin ""
+                }
+            }
+            OBS {
+                set pin ""
+            }
+        }
+    }
+    if {[llength $size] != 2} {
+        error "$path has no SIZE"
+    }
+    if {[dict size $pins] == 0} {
+        error "$path has no PIN"
+    }
+    return [dict create size $size pins $pins]
+}
+
+# the edge of the outline that a pin's rectangle touches, and its place along that edge
+proc sheet::edge {size rectangle} {
+    lassign $size width height
+    lassign $rectangle x0 y0 x1 y1
+    set tolerance 1e-3
+    if {abs($y0) < $tolerance} {
+        return [list bottom [expr {($x0 + $x1) / 2.0}]]
+    }
+    if {abs($x0) < $tolerance} {
+        return [list left [expr {($y0 + $y1) / 2.0}]]
+    }
+    if {abs($x1 - $width) < $tolerance} {
+        return [list right [expr {($y0 + $y1) / 2.0}]]
+    }
+    if {abs($y1 - $height) < $tolerance} {
+        return [list top [expr {($x0 + $x1) / 2.0}]]
+    }
+    return [list inside [expr {($x0 + $x1) / 2.0}]]
 }

@@ -7,6 +7,7 @@ source [file join $root model fit.tcl]
 
 namespace eval generate {
     variable corners {typ slow fast}
+    variable ci_corners {typ slow fast skew}
     variable cells {rhiba_amp rhiba_bias rhiba_trim}
     variable ci build/signoff/rhiba
     variable curves build/signoff/datasheet
@@ -284,7 +285,7 @@ proc generate::noise_plot {} {
         "plot [join $lines {, }]"] \n]]
 }
 
-# a picture of each block from its GDS, and its size
+# a picture of the macro and of each block from its GDS, and its size
 proc generate::layouts {} {
     variable cells
     variable plots
@@ -297,13 +298,15 @@ proc generate::layouts {} {
     set properties [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
     set sizes [dict create]
     file mkdir [path $plots]
-    foreach cell $cells {
+    foreach cell [concat rhiba $cells] {
         set gds [path build gds $cell.gds]
         if {![file exists $gds]} {
             error "no $gds: run make layout"
         }
         set image [path $plots layout_$cell.png]
-        if {[catch {exec $::env(PYTHON_EXE) [path datasheet layout.py] $gds $properties $image 2>@1} printed]} {
+        # the macro's picture is drawn smaller to stay within the size of a committed plot
+        set pixels [expr {$cell eq "rhiba" ? 560 : 800}]
+        if {[catch {exec $::env(PYTHON_EXE) [path datasheet layout.py] $gds $properties $image $pixels 2>@1} printed]} {
             error "layout picture of $cell failed: $printed"
         }
         if {![regexp {([0-9.]+) ([0-9.]+)\s*$} $printed -> width height]} {
@@ -317,44 +320,49 @@ proc generate::layouts {} {
     return $sizes
 }
 
+# a cell's own run: its area, wiring, verdict and the figures of its own rows
+proc generate::cell_report {configuration cell} {
+    set file build/signoff/$configuration/report.json
+    set report [sheet::json [path $file]]
+    set figures [dict get $report figures]
+    foreach key [list $cell.area_um2 $cell.wiring_fF] {
+        if {![dict exists $figures $key]} {
+            error "$file has no figure $key"
+        }
+    }
+    lassign [report::configuration [path signoff $configuration.toml]] bounds
+    set rows {}
+    foreach {key value} $figures {
+        if {![string match spec.* $key]} {
+            continue
+        }
+        set row [string range $key 5 end]
+        if {![dict exists $bounds $row]} {
+            error "$file has a figure of $row, which signoff/$configuration.toml does not list"
+        }
+        lappend rows [list $row $value [dict get $bounds $row]]
+    }
+    if {[llength $rows] == 0} {
+        error "$file has no figure of the cell's own rows"
+    }
+    return [dict create verdict [dict get $report verdict] file $file \
+        area [dict get $figures $cell.area_um2] wiring [dict get $figures $cell.wiring_fF] rows $rows]
+}
+
 proc generate::block_reports {} {
     variable cells
     set blocks [dict create]
     foreach cell $cells {
-        set file build/signoff/$cell/report.json
-        set report [sheet::json [path $file]]
-        set figures [dict get $report figures]
-        foreach key [list $cell.area_um2 $cell.wiring_fF] {
-            if {![dict exists $figures $key]} {
-                error "$file has no figure $key"
-            }
-        }
-        lassign [report::configuration [path signoff $cell.toml]] bounds
-        set rows {}
-        foreach {key value} $figures {
-            if {![string match spec.* $key]} {
-                continue
-            }
-            set row [string range $key 5 end]
-            if {![dict exists $bounds $row]} {
-                error "$file has a figure of $row, which signoff/$cell.toml does not list"
-            }
-            lappend rows [list $row $value [dict get $bounds $row]]
-        }
-        if {[llength $rows] == 0} {
-            error "$file has no figure of the block's own rows"
-        }
-        dict set blocks $cell [dict create verdict [dict get $report verdict] file $file \
-            area [dict get $figures $cell.area_um2] wiring [dict get $figures $cell.wiring_fF] rows $rows]
+        dict set blocks $cell [cell_report $cell $cell]
     }
     return $blocks
 }
 
 proc generate::model_parameters {} {
-    variable corners
+    variable ci_corners
     variable ci
     set result {}
-    foreach corner $corners {
+    foreach corner $ci_corners {
         foreach sampling {0 1} {
             set file [file join [run_folder $ci model $corner [list sampling $sampling]] parameters.txt]
             if {[catch {model::parse_parameters [model::contents $file]} parameters]} {
@@ -391,12 +399,14 @@ proc generate::main {arguments} {
         drift [drift_plot $curve_values] psrr [psrr_plot] noise [noise_plot]]
     set layouts [layouts]
     set blocks [block_reports]
+    set macro [cell_report rhiba_macro rhiba]
+    set lef [sheet::lef [path build lef rhiba.lef]]
     set model [model_parameters]
 
     set text [text::document [dict create \
         report $report values $values locked $locked own $own source $source \
         curve_source $curve_source curve_values $curve_values curve_command $curve_command \
-        codes $codes images $images layouts $layouts blocks $blocks model $model \
+        codes $codes images $images layouts $layouts blocks $blocks macro $macro lef $lef model $model \
         ports [sheet::ports [path spice rhiba.spice] rhiba]]]
     sheet::write_file [path $output] $text
     puts "$output written from $ci and $curves"

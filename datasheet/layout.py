@@ -3,6 +3,7 @@ import sys
 import klayout.lay as lay
 
 gds, properties, image = sys.argv[1:4]
+longest = int(sys.argv[4]) if len(sys.argv) > 4 else 800
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -13,8 +14,8 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
-# the picture takes the aspect of the cell, 800 pixels on its longer side
+# the picture takes the aspect of the cell, 800 pixels on its longer side unless told
 box = view.active_cellview().cell.dbbox()
-scale = 800 / max(box.width(), box.height())
+scale = longest / max(box.width(), box.height())
 view.save_image(image, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 print(f"{box.width():.2f} {box.height():.2f}")

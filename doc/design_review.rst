@@ -3,8 +3,10 @@ Design review
 
 The plan of rhiba was reviewed by reading before any circuit was simulated, and a second reading
 added two cases (D1 and D2). Runs of the landed design outside CI found four more (F1 to F4), the
-extracted netlists a fifth (E1), and the fit of the real-number model a sixth (M1). Each finding below names the case that fails, how bad it is,
-the fix taken and the run that shows it. The last column says whether that run exists in this
+extracted netlists a fifth (E1), and the fit of the real-number model a sixth (M1). A run of
+the signed-off release outside CI and a fresh clone found two more (S1 and S2), a reading of the
+macro's plan two (H2 and H3), and the macro's extraction one in the model's fit (M2). Each
+finding below names the case that fails, how bad it is, the fix taken and the run that shows it. The last column says whether that run exists in this
 release.
 
 .. list-table::
@@ -166,4 +168,49 @@ release.
        capacitor. The tail falls to about 0.04% and the edges to 88.8 to 172.8 ns; wake-up at
        slow grows from 1.30 to 1.68 us.
      - row model: -13.2% to +11.7%, extracted
+     - yes
+   * - S1
+     - At fs, 85 C and 1.08 V with best-case rppd and MIM and the input at 0.85 V, the open-loop
+       gain on the extracted blocks was 59.95 dB at code 1000b and 57.2 dB at code 15. The fast
+       NMOS pair raises its source while the slow PMOS lower the mirror node, which ss and ff
+       never do together.
+     - breaks gain at its worst corner
+     - M3, M4 and M6 at two thirds of their current density (7.5 um fingers, M3/M4 60/1 um, M6
+       24 units of 30/1 um). The lock gains the corner skew (fs, 1.08 V, 85 C, best case).
+     - every row at skew in CI: gain 65.6 dB at code 1000b, macro extracted; codes 0 and 15
+       at skew in make crossings (63.5 dB at code 15)
+     - yes
+   * - S2
+     - On a fresh clone make typ stopped because build/gds/rhiba_bias.gds did not exist.
+     - the main command fails on a fresh machine
+     - typ, corners, trim, model, crossings, tolerance and datasheet depend on make layout, and
+       the datasheet reruns a report older than what it simulates.
+     - make typ on a fresh clone after the CI run of this release
+     - yes
+   * - H2
+     - Supply straps on Metal5 across rhiba_amp would merge with the cap_cmim bottom plates (comp
+       under Cc, vss under the nbias decoupling), and the top plates put stage1 and nbias on
+       TopMetal1.
+     - breaks the macro's LVS
+     - vdd and vss as two rings around the blocks on Metal5 and TopMetal1, nothing of the top
+       level over the arrays, Metal5 to TopMetal2 obstructed over them in the LEF.
+     - DRC, LVS and LEF of signoff/rhiba_macro.toml
+     - yes
+   * - H3
+     - The trim bench holds its second R string at v(xdut.degen); on the extracted macro an
+       unlabelled net or an unnamed instance takes another name, and the trim rows lose
+       error_pct.
+     - breaks the trim rows once the macro is extracted
+     - degen, nbias, pd_b and comp labelled in the top cell; instances named xamp, xbias and
+       xtrim.
+     - rows trim, trim_mismatch and untrimmed on the macro's extraction
+     - yes
+   * - M2
+     - On the macro's extraction the row model read -21.1% at typ with 12 pF. The pole came from
+       one 0.1% crossing of the slower 10 mV step, which moves by half a ring period as a ring
+       peak passes the band (tau 17.6 ns on the extracted blocks, 14.9 ns on the macro).
+     - breaks model
+     - The pole averaged over the 0.1%, 0.3% and 1% bands, each the slower step's time over
+       ln(1/band).
+     - row model at typ, slow, fast and skew, macro extracted
      - yes

@@ -87,6 +87,15 @@ proc edge_pin {net layer x0 y0 x1 y1} {
     select clear
 }
 
+# a pin on the bottom edge at x_pin, on metal4 from a riser at x y whose stack starts at metal
+# "from", and down to metal3 at the edge
+proc bottom_pin {net x y from x_pin} {
+    stack $x $y $from 4
+    path m4 0.25 [list $x $y $x_pin $y $x_pin 0.5]
+    via 3 $x_pin 0.5 0.25
+    edge_pin $net m3 [expr {$x_pin - 0.4}] 0 [expr {$x_pin + 0.4}] 1.0
+}
+
 # the kit's p+ antenna diode in its own n-well, its anode brought up to metal2 and on to the
 # pin's metal, and its n-well tie ring carried on metal1 to a via stack on the vdd ring at x_vdd
 proc diode {name x y top x_vdd} {
@@ -239,31 +248,19 @@ lassign [diode xd_sense 1.0 40.5 4 $vdd_left] dx dy
 vbar m4 $dx $dy $y_sense 0.25
 
 # inp on the bottom edge at the left corner, away from out
-lassign [at xamp 6.3 28.0] x y
 set x_inp 3.0
-stack $x $y 3 4
-path m4 0.25 [list $x $y $x_inp $y $x_inp 0.5]
-via 3 $x_inp 0.5 0.25
-edge_pin inp m3 [expr {$x_inp - 0.4}] 0 [expr {$x_inp + 0.4}] 1.0
+bottom_pin inp {*}[at xamp 6.3 28.0] 3 $x_inp
 lassign [diode xd_inp 1.0 13.5 4 $vdd_left] dx dy
 hbar m4 $dx $x_inp $dy 0.25
 
 # pd and itest on the bottom edge right of the bias block, from its trunks on metal4
 lassign [at xbias 8.5 52.81] x y
 set x_pd 148.0
-stack $x $y 2 4
-path m4 0.25 [list $x $y $x_pd $y $x_pd 0.5]
-via 3 $x_pd 0.5 0.25
-edge_pin pd m3 [expr {$x_pd - 0.4}] 0 [expr {$x_pd + 0.4}] 1.0
+bottom_pin pd $x $y 2 $x_pd
 lassign [diode xd_pd 151.0 14.0 4 $vdd_right] dx dy
 path m4 0.25 [list $dx $dy $x_pd $dy $x_pd $y]
 
-lassign [at xbias 32.84 38.15] x y
-set x_itest 153.0
-stack $x $y 2 4
-path m4 0.25 [list $x $y $x_itest $y $x_itest 0.5]
-via 3 $x_itest 0.5 0.25
-edge_pin itest m3 [expr {$x_itest - 0.4}] 0 [expr {$x_itest + 0.4}] 1.0
+bottom_pin itest {*}[at xbias 32.84 38.15] 2 153.0
 
 # trim3 to trim0 straight down on metal3 from the trim block's tracks to the bottom edge,
 # each with its diode beside the bias block

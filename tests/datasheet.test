@@ -99,6 +99,31 @@ test cells {only a cell with a layout and parasitics is extracted} -body {
     list [dict get $cells library] [dict get $cells extracted] [text::source [case datasheet_cells.toml]]
 } -result {{rhiba_amp rhiba_bias} rhiba_amp {extracted, with the schematic of rhiba_bias}}
 
+test cells-library {a layout and parasitics in the library extract every cell that does not clear them} -body {
+    set cells [sheet::cells [case datasheet_library.toml]]
+    list [dict get $cells library] [dict get $cells extracted]
+} -result {{rhiba rhiba_trim} rhiba}
+
+# the LEF abstract's pins
+test lef-pins {each pin's first port: metal and rectangle; the outline} -body {
+    set lef [sheet::lef [case datasheet_pins.lef]]
+    list [dict get $lef size] [dict get $lef pins out] [dict keys [dict get $lef pins]]
+} -result {{100.000 50.000} {Metal3 0.000 20.000 2.000 22.000} {vss out inp pd}}
+test lef-edges {the edge each pin touches, and its place along it} -body {
+    set lef [sheet::lef [case datasheet_pins.lef]]
+    lmap pin {vss out inp pd} {sheet::edge [dict get $lef size] [lrange [dict get $lef pins $pin] 1 end]}
+} -result {{bottom 50.0} {left 21.0} {right 10.5} {top 40.5}}
+test lef-garbled {a rectangle that is no number fails} -body {
+    catch {sheet::lef [case datasheet_pins_garbled.lef]}
+} -result 1
+test lef-unsized {an abstract with no SIZE fails} -body {
+    catch {sheet::lef [case datasheet_pins_unsized.lef]} message
+    set message
+} -match glob -result {*has no SIZE}
+test lef-missing {a missing abstract fails} -body {
+    catch {sheet::lef [case absent.lef]}
+} -result 1
+
 # figures as the datasheet prints them
 test number {three significant digits with trailing zeros} -body {
     list [text::number 193.712] [text::number 1.30191] [text::number -0.445] [text::number 0.00723683] [text::number 11332.1]

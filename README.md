@@ -21,71 +21,98 @@ The output is sensed at the load through its own pin (sense), so the loop is clo
 
 ## Results
 
-All figures below come from `signoff run signoff/rhiba.toml` on this release (build/signoff/rhiba/spec/table.md of that run), and the table repeats the summary of the datasheet, doc/datasheet.md, which is written from the same run. The three leaf blocks are drawn, and every row runs on their extracted netlists (capacitance only, from `signoff extract`), joined by the top-level wiring of spice/rhiba.spice. That wiring is not drawn, so its estimated wire loads between the blocks (15 to 30 fF a net) stay. Each figure is the worst over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case rppd and MIM) and fast (ff, 1.32 V, 85 C, best-case rppd and MIM), with the sampling switch open (10 pF) and closed (12 pF), at code 1000b unless the row says otherwise. The model row compares the real-number model with the extracted transistors.
+All figures below come from `signoff run signoff/rhiba.toml` on this release (build/signoff/rhiba/spec/table.md of that run), and the table repeats the summary of the datasheet, doc/datasheet.md, which is written from the same run. Every row runs on one extraction of the drawn macro (capacitance only, from `signoff extract`), with its three blocks and the wiring between them, and no estimated wire load is left in spice/rhiba.spice. Each figure is the worst over the corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case rppd and MIM), fast (ff, 1.32 V, 85 C, best-case rppd and MIM) and skew (fs, 1.08 V, 85 C, best-case rppd and MIM), with the sampling switch open (10 pF) and closed (12 pF), at code 1000b unless the row says otherwise. The model row compares the real-number model with the extracted transistors.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 10.1 uV | typ, 10 pF | extracted |
-| `cycle`, error 400 ns after a step | at most 100 uV | 17.7 uV | slow, 10 pF | extracted |
-| `gain`, open-loop DC gain | at least 60 dB | 72.8 dB | slow, 12 pF, input 0.85 V | extracted |
-| `pm`, phase margin | at least 55 deg | 64.1 deg | fast, 12 pF, input 0.85 V | extracted |
-| `settle`, settling time to 0.1% | at most 400 ns | 173 ns | slow, 10 pF | extracted |
-| `wake`, wake-up time | at most 3 us | 1.68 us | slow, 10 pF | extracted |
-| `startup`, start-up time | at most 3 us | 0.915 us | slow, 10 pF | extracted |
-| `trim`, reference current error, trimmed | -5 to 5 % | -0.446 % | fast, 12 pF, 27 C, 1.2 V | extracted |
-| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -2.14 % | typ, 27 C, 1.2 V, sample 4 | extracted |
-| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.4 % | slow, 10 pF, 27 C, 1.2 V (least) and fast, 12 pF, 27 C, 1.2 V (greatest) | extracted |
+| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 11.3 uV | typ, 10 pF | extracted |
+| `cycle`, error 400 ns after a step | at most 100 uV | 18.2 uV | slow, 10 pF | extracted |
+| `gain`, open-loop DC gain | at least 60 dB | 65.6 dB | skew, 10 pF, input 0.85 V | extracted |
+| `pm`, phase margin | at least 55 deg | 61.3 deg | fast, 12 pF, input 0.85 V | extracted |
+| `settle`, settling time to 0.1% | at most 400 ns | 165 ns | slow, 10 pF | extracted |
+| `wake`, wake-up time | at most 3 us | 1.71 us | slow, 10 pF | extracted |
+| `startup`, start-up time | at most 3 us | 0.907 us | slow, 12 pF | extracted |
+| `trim`, reference current error, trimmed | -5 to 5 % | -0.447 % | fast, 12 pF, 27 C, 1.2 V | extracted |
+| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -1.82 % | typ, 27 C, 1.2 V, sample 9 | extracted |
+| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.7 % | slow, 10 pF, 27 C, 1.2 V (least) and skew, 12 pF, 27 C, 1.2 V (greatest) | extracted |
 | `drift`, trimmed reference current drift | none, reported | -20.7 to +29.8 % | slow, -20 C, 1.08 V (least) and slow, 85 C, 1.32 V (greatest) | extracted |
-| `pd`, supply current in power-down | at most 200 nA | 85.0 nA | fast, 10 pF | extracted |
+| `pd`, supply current in power-down | at most 200 nA | 101 nA | fast, 10 pF | extracted |
 | `power`, active power | at most 200 uW | 148 uW | typ, 10 pF | extracted |
-| `offset`, input offset, sigma | at most 3 mV (stretch) | 1.12 mV | typ, 12 pF, sigma of 30 samples | extracted |
-| `noise`, input noise density | at most 40 nV/rtHz (stretch) | 32.3 nV/rtHz | fast, 10 pF | extracted |
-| `model`, model settling time against the transistors | -20 to 20 % | -13.2 % | typ, 12 pF | model against extracted |
-| `gain_hot`, open-loop DC gain, hot at low supply | at least 60 dB | 67.0 dB | fast, 10 pF, 85 C, input 0.85 V, 1.08 V | extracted |
-| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.188 mV | fast, 12 pF | extracted |
-| `wake_live`, output at the input, end of the wake-up run | at most 10 mV | 0.168 mV | fast, 12 pF | extracted |
-| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.953 mV | fast, 10 pF | extracted |
-| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.953 mV | fast, 10 pF | extracted |
-| `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.168 mV | fast, 12 pF | extracted |
-| `supply_live`, output at the input, active power run | at most 10 mV | 0.168 mV | fast, 12 pF | extracted |
+| `offset`, input offset, sigma | at most 3 mV (stretch) | 1.08 mV | typ, 10 pF, sigma of 30 samples | extracted |
+| `noise`, input noise density | at most 40 nV/rtHz (stretch) | 32.6 nV/rtHz | skew, 10 pF | extracted |
+| `model`, model settling time against the transistors | -20 to 20 % | -11.9 % | fast, 10 pF | model against extracted |
+| `gain_hot`, open-loop DC gain, hot at low supply | at least 60 dB | 65.6 dB | skew, 10 pF, 85 C, input 0.85 V, 1.08 V | extracted |
+| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.282 mV | skew, 12 pF | extracted |
+| `wake_live`, output at the input, end of the wake-up run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
+| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.945 mV | fast, 10 pF | extracted |
+| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.945 mV | fast, 10 pF | extracted |
+| `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
+| `supply_live`, output at the input, active power run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `load`, bench load against 10 pF or 12 pF | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
 | `ron`, sampling switch on-resistance | at most 1000 Ohm | 434 Ohm | slow, 12 pF, input 0.75 V | extracted |
+| `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 479 ns, missed | slow | extracted |
 | `trim_step`, trim step | at most 5 % | 4.83 % | typ | extracted |
 | `rz_tracking`, Rz against R/8 | -3 to 3 % | 1.15 % | slow | extracted |
 | `injector`, start-up injector current | at most 20 nA | 0.00724 nA | fast | extracted |
 
-Outside CI, `make crossings` ran each block's shortest bench at five crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V) and at codes 0 and 15, 132 runs on the extracted netlists. All 252 figures are met. The least margins there are 61.7 deg of phase margin (ff cold at 1.32 V, 12 pF), 65.3 dB of gain (ss hot at 1.08 V, code 15), 211 ns of settling (ss hot at 1.08 V, code 0), 1.89 us of wake-up (slow, code 0) and 97 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again at reltol 1e-6 at typ and slow, and no figure moved by more than 0.6% (doc/tolerance.md).
+Outside CI, `make crossings` ran the shortest benches on the extracted macro at nine crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V, and sf and fs both hot at 1.08 V and cold at 1.32 V with best-case passives) and at codes 0 and 15 at slow, fast, ss hot at 1.08 V and skew, 206 runs in all. All 396 figures are met. The least margins there are 63.5 dB of gain (skew, code 15, input 0.85 V), 59.0 deg of phase margin (ff cold at 1.32 V, 12 pF), 202 ns of settling (ss hot at 1.08 V, code 0), 1.92 us of wake-up (slow, code 0) and 124 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again on the extracted macro at reltol 1e-6 at typ and slow, and no figure moved by more than 0.5% (doc/tolerance.md).
+
+The stretch row settle_fine, a row of the project's own that gates nothing, misses at typ and slow (420 ns and 479 ns against 400 ns) and holds at fast and skew. A tail of about 30 uV decays over some 300 ns after the 0.1% crossing, because the step on the Rz string couples into the interleaved R string and moves the bias (doc/notes/settle-fine-tail.md).
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration in signoff/. signoff/pending keeps one row of the project's own, rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead.
 
 ## Layout
 
-Each leaf block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, MA sits in common centroid with the four MB units, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. Every port is labelled on metal in the top cell.
+![Layout of rhiba](doc/plots/layout_rhiba.png)
+
+The macro is 171.0 x 202.6 um (34645 um2), and its three blocks fill 84% of it (29034 um2). layout/rhiba.tcl reads the blocks from their own GDS and places them unchanged: the amplifier against the left edge with its output stage toward the out pin, the bias block to the right of its tail and sink rows, and the trim block above the bias block, beside the Miller array. It draws only the top level: the nets between the blocks, two supply rings on Metal5 and TopMetal1 (vss outside, vdd inside, joined by TopVia1 every 10 um), stacked vias from each block's rails to the rings, the pins, and an antenna diode beside each pin that reaches only gates. No wire of the top level crosses a cap_cmim array, whose bottom plates are Metal5 and top plates TopMetal1. degen, nbias, pd_b and comp are labelled in the top cell, and the instances keep the names xamp, xbias and xtrim, so the nets that the benches probe keep their names in the extraction.
+
+`make layout` also writes the LEF abstract build/lef/rhiba.lef with Magic: CLASS BLOCK, each pin on its metal, everything else as obstruction, and Metal5 to TopMetal2 obstructed over the cap_cmim arrays. The pins, from that abstract, with the origin at the lower left corner:
+
+| Pin | Metal | Place | Width |
+|---|---|---|---|
+| vdd | TopMetal1 | bottom side of the inner ring, y = 3.9 to 6.1 um | 2.2 um |
+| vss | TopMetal1 | bottom side of the outer ring, y = 0 to 2.2 um | 2.2 um |
+| inp | Metal3 | bottom edge, x = 3.0 um | 0.8 um |
+| sense | Metal3 | left edge, y = 46.1 um | 0.8 um |
+| out | Metal3 | left edge, y = 50.1 um | 2.0 um |
+| pd | Metal3 | bottom edge, x = 148.0 um | 0.8 um |
+| trim3 | Metal3 | bottom edge, x = 160.9 um | 0.3 um |
+| trim2 | Metal3 | bottom edge, x = 161.7 um | 0.3 um |
+| trim1 | Metal3 | bottom edge, x = 162.5 um | 0.3 um |
+| trim0 | Metal3 | bottom edge, x = 163.3 um | 0.3 um |
+| itest | Metal3 | bottom edge, x = 153.0 um | 0.8 um |
+
+out and sense leave the macro side by side on separate wires, so the loop is closed at the load. inp enters at the far corner from out. The antenna diodes are the kit's dpantenna (p+ in its own n-well, to vdd), in spice/rhiba.spice and in the layout alike, because the n+ diode's model stops ngspice's transient at release (doc/notes/macro-antenna-diode.md). With and without them, loop, settle, supply, noise and wake at typ and fast differ by at most 0.73 ns of settling time and 0.02 nA in power-down.
+
+`signoff run signoff/rhiba_macro.toml` runs DRC with the kit's deck, LVS against spice/rhiba.spice, the LEF check and the gain row on the extracted macro, and ends SIGNOFF PASS. Its planted fault out_on_sense joins out and sense with a Metal4 strap beside their pins, and the macro's LVS catches it.
+
+Each block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, MA sits in common centroid with the four MB units, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. Every port is labelled on metal in the top cell.
 
 | Block | Area | Wiring capacitance | Own row on the extracted block | Worst |
 |---|---|---|---|---|
-| rhiba_amp | 13516 um2 | 440 fF | open-loop gain with 10 pF and Rz on out, at least 60 dB | 70.9 dB, slow, vcm 0.85 V |
+| rhiba_amp | 14146 um2 | 493 fF | open-loop gain with 10 pF and Rz on out, at least 60 dB | 72.8 dB, slow, vcm 0.85 V |
 | rhiba_bias | 2573 um2 | 156 fF | test-pin current at code 1000b, 2.4 to 7.2 uA | 2.76 uA, slow |
 | rhiba_trim | 12315 um2 | 1075 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
 
-Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block, with no marker on any of the three.
+Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block and on the macro, with no marker on any of the four.
 
 ## Model
 
 model/rhiba.sv is a real-number SystemVerilog model of the trimmed buffer for a chip's top-level simulation. Its ports are those of the macro, with inp, sense, out and itest as reals and the rest as logic. The sense pin must be tied to out at the load, because the model closes the loop through it. Every 0.1 ns the output moves toward inp plus the offset by the step of a single pole of time constant tau, limited to the rising or falling slew rate, and it starts to move only a wake-up delay after pd falls. While pd is high, or unknown, the output holds its last value. The trim pins are read only to warn of an unknown code at wake-up, because the model stands for the trimmed part, and itest gives 4 uA while active.
 
-The parameters come from the transistors at each corner, in the bench model (benches/model.tcl, procedures in model/fit.tcl), on the extracted blocks. One transient wakes the buffer from out at vss and then steps the input by 10 mV each way, by the settle bench's 100 mV each way and by 200 mV each way. A second run wakes it from out at vdd. The fit takes:
+The parameters come from the transistors at each corner, in the bench model (benches/model.tcl, procedures in model/fit.tcl), on the extracted macro. One transient wakes the buffer from out at vss and then steps the input by 10 mV each way, by the settle bench's 100 mV each way and by 200 mV each way. A second run wakes it from out at vdd. The fit takes:
 
 | Parameter | From |
 |---|---|
-| tau | the slower of the two 10 mV steps' 0.1% settling times, over ln(1000), so that a single pole settles the small step in the same time |
+| tau | at each of three bands (0.1%, 0.3% and 1% of the 10 mV step), the slower small step's settling time over ln(1/band), averaged over the bands; the response rings a little, and one crossing alone moves by half a ring period as a peak passes the band (doc/notes/model-pole-ringing.md) |
 | slew_rise, slew_fall | the steepest 1 ns slope of the 100 mV and 200 mV steps in each direction |
 | offset | out less inp at the live operating point at 0.8 V |
 | delay | the larger, over the two starts, of the transistors' wake-up time less the model's own travel time with no delay |
 
 The bench writes the parameters to parameters.txt in its run folder, runs the model in Icarus over the same input (model/bench.sv), and prints both 0.1% settling times of each edge of the 100 mV step and their difference, settle_error_pct, which the row model holds within 20%. The 0.1% settling of the transistors takes the final value from a live operating point, as the settle bench does. The pole comes from the small step and not from the loop gain's crossover, which misplaces the closed-loop pole.
 
-The planted fault comp_on_out wires the amplifier's comp port to out in the top-level wiring, so that Rz is bypassed. signoff's fault run catches it by the row pm (50.0 deg at fast with 12 pF). In a patched copy the model bench fitted tau at 26.9 to 34.7 ns against 13.0 to 23.7 ns on the clean design, 35% to 141% longer at the six corners and switch states (`signoff sim signoff/rhiba.toml model --corner typ,slow,fast`, extracted).
+The planted fault comp_on_out wires the Miller array's plate to out instead of comp in the top level, in spice/rhiba.spice and layout/rhiba.tcl alike, so that LVS still matches and Rz is bypassed. signoff's fault run catches it by the row pm.
 
 ## Use
 
@@ -94,9 +121,9 @@ The planted fault comp_on_out wires the amplifier's comp port to out in the top-
 
 | Target | Does |
 |---|---|
-| `make layout` | runs the layout scripts in Magic, in batch, into build/gds/CELL.gds |
-| `make pex` | extracts the three blocks with `signoff extract` and prints each one's wiring capacitance |
-| `make rules` | measures LU.b and the wide-metal spacing rules on each block |
+| `make layout` | runs the layout scripts in Magic, in batch, into build/gds/CELL.gds, and writes the macro's LEF abstract build/lef/rhiba.lef |
+| `make pex` | extracts the three blocks and the macro with `signoff extract` and prints each one's wiring capacitance |
+| `make rules` | measures LU.b and the wide-metal spacing rules on each block and on the macro |
 | `make corners` | every row at every corner, with the mismatch samples |
 | `make trim CORNER=slow` | the trim procedure at one corner at 27 C and 1.2 V, with the chosen code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at codes 0 and 15, written to doc/crossings.md |
@@ -106,7 +133,7 @@ The planted fault comp_on_out wires the amplifier's comp port to out in the top-
 
 The crossing and tolerance runs take longer than CI allows, so their configurations live in sweeps/, outside signoff/.
 
-`make datasheet` runs `signoff run` on signoff/rhiba.toml and on each block's configuration where its report is missing, then the curve benches of sweeps/datasheet.toml at typ, slow and fast through `signoff sim` (36 runs, three at a time), and writes doc/datasheet.md with its plots. The plots are drawn by gnuplot, which the target installs from Debian (gnuplot-nox) where it is missing, and the layout pictures by KLayout's Python module.
+`make datasheet` runs `signoff run` on signoff/rhiba.toml, on the macro's configuration and on each block's where its report is missing or older than anything it simulates, then the curve benches of sweeps/datasheet.toml at typ, slow and fast through `signoff sim` (36 runs, three at a time), and writes doc/datasheet.md with its plots. The plots are drawn by gnuplot, which the target installs from Debian (gnuplot-nox) where it is missing, and the layout pictures by KLayout's Python module.
 
 ## Tools
 
@@ -127,7 +154,7 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit per block (rhiba_bias, rhiba_trim, rhiba_amp) and the top-level wiring rhiba |
-| layout/ | one Magic Tcl script per drawn block, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
+| layout/ | one Magic Tcl script per drawn block and one for the macro, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
 | rules/ | the KLayout script of LU.b and the wide-metal spacing rules |
 | sweeps/ | configurations of the crossing, tolerance and datasheet runs and the Tcl script that writes the crossing and tolerance reports |
 | datasheet/ | the datasheet generator, its data reader and the layout renderer |
@@ -135,7 +162,7 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | model/ | the real-number model, its Icarus testbench and the fit procedures |
 | trim/ | the trim procedure, product code used by the production tester and by the trim and drift benches |
 | tests/ | tcltest cases of the trim procedure, the model and its fit, the rule script, the sweep report and the datasheet's data reader, the model's Icarus test of unknown outputs, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the whole buffer, the macro's layout and each block, the locked limits of rhiba and rhiba_hv, and the pending list |
 | doc/ | design review table, notes on design failures, the generated crossing and tolerance reports, and the generated datasheet with its plots |
 
 The block subcircuits had their repeated instance lines (mirror units, feet, resistor cells) typed out by short sizing scripts during the first cut; the files are edited by hand since, and the scripts are not part of the project.

@@ -5,23 +5,23 @@ Each figure was run at the benches' transient reltol of 1e-5 and again at 1e-6. 
 
 | Row | Where | reltol 1e-5 | reltol 1e-6 | Move (%) | Status |
 |---|---|---|---|---|---|
-| settle | typ sampling=0 | 118.539 | 118.482 | 0.05 | within |
-| settle | typ sampling=0 | 104.053 | 103.796 | 0.25 | within |
-| settle | typ sampling=1 | 105.535 | 106.062 | 0.50 | within |
-| settle | typ sampling=1 | 118.053 | 117.652 | 0.34 | within |
-| settle | slow sampling=0 | 172.823 | 172.912 | 0.05 | within |
-| settle | slow sampling=0 | 158.121 | 158.027 | 0.06 | within |
-| settle | slow sampling=1 | 150.819 | 150.909 | 0.06 | within |
-| settle | slow sampling=1 | 143.122 | 143.988 | 0.60 | within |
-| cycle | typ sampling=0 | 10.1 | 10.1 | 0.00 | within |
-| cycle | typ sampling=1 | 10.1 | 10.1 | 0.00 | within |
-| cycle | slow sampling=0 | 17.7 | 17.7 | 0.00 | within |
-| cycle | slow sampling=1 | 17.7 | 17.7 | 0.00 | within |
-| wake | typ sampling=0 | 1.08177 | 1.08205 | 0.03 | within |
-| wake | typ sampling=0 | 0.934777 | 0.934433 | 0.04 | within |
-| wake | typ sampling=1 | 1.07477 | 1.07468 | 0.01 | within |
-| wake | typ sampling=1 | 0.939777 | 0.939739 | 0.00 | within |
-| wake | slow sampling=0 | 1.67771 | 1.67752 | 0.01 | within |
-| wake | slow sampling=0 | 1.38745 | 1.38758 | 0.01 | within |
-| wake | slow sampling=1 | 1.67171 | 1.67202 | 0.02 | within |
-| wake | slow sampling=1 | 1.39445 | 1.39453 | 0.01 | within |
+| settle | typ sampling=0 | 114.538 | 114.593 | 0.05 | within |
+| settle | typ sampling=0 | 95.8681 | 96.3383 | 0.49 | within |
+| settle | typ sampling=1 | 112.534 | 112.479 | 0.05 | within |
+| settle | typ sampling=1 | 134.869 | 135.258 | 0.29 | within |
+| settle | slow sampling=0 | 165.466 | 165.403 | 0.04 | within |
+| settle | slow sampling=0 | 148.558 | 148.975 | 0.28 | within |
+| settle | slow sampling=1 | 145.47 | 145.404 | 0.05 | within |
+| settle | slow sampling=1 | 150.643 | 149.973 | 0.45 | within |
+| cycle | typ sampling=0 | 11.3 | 11.3 | 0.00 | within |
+| cycle | typ sampling=1 | 11.2 | 11.2 | 0.00 | within |
+| cycle | slow sampling=0 | 18.2 | 18.2 | 0.00 | within |
+| cycle | slow sampling=1 | 18.2 | 18.2 | 0.00 | within |
+| wake | typ sampling=0 | 1.08536 | 1.08567 | 0.03 | within |
+| wake | typ sampling=0 | 0.941605 | 0.942114 | 0.05 | within |
+| wake | typ sampling=1 | 1.11336 | 1.11275 | 0.05 | within |
+| wake | typ sampling=1 | 0.950605 | 0.949987 | 0.07 | within |
+| wake | slow sampling=0 | 1.70505 | 1.70458 | 0.03 | within |
+| wake | slow sampling=0 | 1.40614 | 1.40597 | 0.01 | within |
+| wake | slow sampling=1 | 1.69505 | 1.6949 | 0.01 | within |
+| wake | slow sampling=1 | 1.41414 | 1.41434 | 0.01 | within |
