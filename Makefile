@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners trim test test-tcl signoff layout pex rules crossings tolerance model datasheet clean
+.PHONY: typ corners trim test test-tcl signoff layout pex rules crossings crossings_hv tolerance model datasheet clean
 
 typ: layout
 	@for bench in $(TYPICAL_BENCHES); do \
@@ -75,11 +75,11 @@ rules: layout
 	done; exit $$status
 
 # runs outside CI, recorded with every figure in doc/
-crossings tolerance: layout
+crossings crossings_hv tolerance: layout
 	@status=0; signoff run sweeps/$@.toml --only spec -v > build/$@.log 2>&1 || status=$$?; \
 	tail -n 3 build/$@.log; \
-	tclsh sweeps/report.tcl $@ sweeps/$@.toml build/signoff/$@/spec/values.csv doc/$@.md \
-		"signoff run sweeps/$@.toml --only spec" || exit 1; \
+	tclsh sweeps/report.tcl $(if $(filter tolerance,$@),tolerance,crossings) sweeps/$@.toml \
+		build/signoff/$@/spec/values.csv doc/$@.md "signoff run sweeps/$@.toml --only spec" $@ || exit 1; \
 	[ $$status -le 1 ] || exit $$status
 
 # the fit on the extracted blocks and the model's run at one corner, with the fitted parameters

@@ -1,8 +1,8 @@
 rhiba duty cycle: power-down release, 100 mV step 3 us later, error 400 ns after the step
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 .param start=0
 .csparam supply={vdd}
+.csparam held_low={held_low}
 
 vsupply vdd 0 {vdd}
 vin src 0 dc 0.75 pwl(0 0.75 3.1u 0.75 3.102u 0.85)
@@ -10,8 +10,12 @@ vin src 0 dc 0.75 pwl(0 0.75 3.1u 0.75 3.102u 0.85)
 vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
-xload out vdd 0 rhiba_load
+.endif
+xload out 0 rhiba_load
 .ic v(out)={start*vdd}
 * the closed loop's operating point is found from out at the input level
 .nodeset v(out)=0.75
@@ -29,6 +33,10 @@ set final = "$&final"
 set live = "$&live"
 
 foreach begin 0 1
+  * a variant that holds out low in power-down is not run from out at vdd
+  if $begin > 0 and held_low > 0
+    continue
+  end
   alterparam start=$begin
   reset
   * tight tolerance for the band, set after the operating point, which converges poorly with it,
@@ -47,9 +55,11 @@ foreach begin 0 1
     let error = $live
   end
   meas tran outstart find v(out) at=100n
+  let peak = vecmax(v(out))
   let startmv = abs(outstart - $begin*supply)*1e3
   echo "out starts at $begin x vdd"
   echo "start_mv = $&startmv"
+  echo "out_peak_v = $&peak"
   echo "error_uv = $&error"
   echo "end_mv = $&miss"
 end

@@ -37,11 +37,14 @@ xp a off b vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * while the switch is open the sampling capacitor is held at vss, as the converter's reset
 * does. left floating behind 55 mohm of the kit's series resistor, that node kept the
 * operating point from converging at reltol 1e-5
-.subckt rhiba_load out vdd vss
+* the switch belongs to the converter's domain, so it runs from vlow and not from the
+* buffer's supply
+.subckt rhiba_load out vss
 xcl out vss cap_cmim w={sqrt(10p/cap_carea)*1u} l={sqrt(10p/cap_carea)*1u}
-eon on vss vdd vss {sampling}
-eoff off vss vdd vss {1-sampling}
-xtg out sample on off vdd vss rhiba_tg
+vlow low vss {vlow}
+eon on vss low vss {sampling}
+eoff off vss low vss {1-sampling}
+xtg out sample on off low vss rhiba_tg
 xreset sample off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcs sample vss cap_cmim w={sqrt(2p/cap_carea)*1u} l={sqrt(2p/cap_carea)*1u}
 .ends rhiba_load

@@ -1,5 +1,4 @@
 rhiba loop gain in unity gain, probe between out and sense
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 .param vcm=0.8
 .csparam closed={sampling}
@@ -9,20 +8,25 @@ vin src 0 dc {vcm}
 vpd pdsrc 0 dc 0
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp sense out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp sense out pd trim3 trim2 trim1 trim0 itest rhiba
+.endif
 vprobe sense out dc 0 ac 1
-xload out vdd 0 rhiba_load
+xload out 0 rhiba_load
 
 * a closed copy of the sampling switch at the output level, 10 uA through it
 vtgin tgin 0 {vcm}
-vtgon tgon 0 {vdd}
+vtglow tglow 0 {vlow}
+vtgon tgon 0 {vlow}
 vtgoff tgoff 0 0
-xtgcopy tgin tgout tgon tgoff vdd 0 rhiba_tg
+xtgcopy tgin tgout tgon tgoff tglow 0 rhiba_tg
 itg tgout 0 10u
 
 * a copy of the load, to show that it is 10 pF or 12 pF at this corner
 vloadcopy loadcopy 0 dc {vcm} ac 1
-xloadcopy loadcopy vdd 0 rhiba_load
+xloadcopy loadcopy 0 rhiba_load
 * the closed loop's operating point is found from out at the input level
 .nodeset v(out)={vcm}
 

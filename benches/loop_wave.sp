@@ -1,5 +1,4 @@
 rhiba loop gain and phase in unity gain, probe between out and sense, curves for the datasheet
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 .param vcm=0.8
 
@@ -8,9 +7,13 @@ vin src 0 dc {vcm}
 vpd pdsrc 0 dc 0
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp sense out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp sense out pd trim3 trim2 trim1 trim0 itest rhiba
+.endif
 vprobe sense out dc 0 ac 1
-xload out vdd 0 rhiba_load
+xload out 0 rhiba_load
 .nodeset v(out)={vcm}
 
 .control

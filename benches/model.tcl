@@ -8,11 +8,16 @@ if {[catch {trim::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOF
     exit 2
 }
 lassign $paths directory header netlist supply
+if {[catch {trim::arguments $argv {top}} arguments]} {
+    puts stderr "model bench: $arguments"
+    exit 2
+}
+set top [dict get $arguments top]
 
 if {[catch {
     # transistors
     set deck [file join $directory fit.sp]
-    model::write $deck [model::deck $root $header $netlist $directory]
+    model::write $deck [model::deck $root $header $netlist $directory $top]
     set figures [model::collect [model::spice $deck]]
     set steps [model::samples [model::contents [file join $directory transistors.txt]] 1]
     set from_vdd [model::samples [model::contents [file join $directory wake_vdd.txt]] 1]

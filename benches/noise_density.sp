@@ -1,5 +1,4 @@
 rhiba input-referred noise density in unity gain, estimated from .noise, curve for the datasheet
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 
 vsupply vdd 0 {vdd}
@@ -7,8 +6,12 @@ vin src 0 dc 0.8 ac 1
 vpd pdsrc 0 dc 0
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
-xload out vdd 0 rhiba_load
+.endif
+xload out 0 rhiba_load
 .nodeset v(out)=0.8
 
 .control

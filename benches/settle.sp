@@ -1,5 +1,4 @@
 rhiba settling: 100 mV step from 0.75 to 0.85 V and back, time to within 0.1 percent
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 
 vsupply vdd 0 {vdd}
@@ -10,8 +9,12 @@ vin src 0 dc 0.75 pwl(0 0.75 3u 0.75 3.002u 0.85 4u 0.85 4.002u 0.75)
 vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
-xload out vdd 0 rhiba_load
+.endif
+xload out 0 rhiba_load
 .ic v(out)=0.75
 * the closed loop's operating point is found from out at the input level
 .nodeset v(out)=0.75

@@ -1,5 +1,4 @@
 rhiba start-up: supply ramp with pd low, time from the end of the ramp to the output within 1 mV of its final value
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 
 * the operating point sees the full supply, the transient starts from 0 V
@@ -8,8 +7,12 @@ vin src 0 dc 0.8
 vpd pdsrc 0 dc 0
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
-xload out vdd 0 rhiba_load
+.endif
+xload out 0 rhiba_load
 * the closed loop's operating point is found from out at the input level
 .nodeset v(out)=0.8
 
@@ -43,7 +46,9 @@ if $live > 10000
   echo "operating point is not live"
   let ready = 4
 end
+let peak = vecmax(v(out))
 echo "ready_us = $&ready"
+echo "out_peak_v = $&peak"
 echo "end_mv = $&miss"
 .endc
 .end

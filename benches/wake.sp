@@ -1,7 +1,7 @@
 rhiba wake-up: time from power-down release to the output within 1 mV of its final value
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 .csparam supply={vdd}
+.csparam held_low={held_low}
 .param start=0
 
 vsupply vdd 0 {vdd}
@@ -10,8 +10,12 @@ vin src 0 dc 0.8
 vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
-xload out vdd 0 rhiba_load
+.endif
+xload out 0 rhiba_load
 .ic v(out)={start*vdd}
 * the closed loop's operating point is found from out at the input level
 .nodeset v(out)=0.8
@@ -29,6 +33,10 @@ set live = "$&live"
 
 * the last sample outside the 1 mV band marks the wake-up time
 foreach begin 0 1
+  * a variant that holds out low in power-down is not run from out at vdd
+  if $begin > 0 and held_low > 0
+    continue
+  end
   alterparam start=$begin
   reset
   * tight tolerance for the band, set after the operating point, which converges poorly with it,
@@ -52,9 +60,11 @@ foreach begin 0 1
     let wake = 4
   end
   meas tran outstart find v(out) at=100n
+  let peak = vecmax(v(out))
   let startmv = abs(outstart - $begin*supply)*1e3
   echo "out starts at $begin x vdd"
   echo "start_mv = $&startmv"
+  echo "out_peak_v = $&peak"
   echo "wake_us = $&wake"
   echo "end_mv = $&miss"
 end

@@ -1,5 +1,4 @@
 rhiba wake-up from out at vss and at vdd, waveforms for the datasheet
-.include $ROOT/spice/rhiba.spice
 .include $ROOT/benches/fixture.spice
 .csparam supply={vdd}
 .param start=0
@@ -9,8 +8,12 @@ vin src 0 dc 0.8
 vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 102n 0)
 xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
+.if (hv == 1)
+xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
-xload out vdd 0 rhiba_load
+.endif
+xload out 0 rhiba_load
 .ic v(out)={start*vdd}
 .nodeset v(out)=0.8
 

@@ -8,6 +8,7 @@ source [file join $root model fit.tcl]
 namespace eval generate {
     variable corners {typ slow fast}
     variable ci_corners {typ slow fast skew}
+    variable nominal 4e-6
     variable cells {rhiba_amp rhiba_bias rhiba_trim}
     variable ci build/signoff/rhiba
     variable curves build/signoff/datasheet
@@ -187,7 +188,7 @@ proc generate::code_readings {} {
         set folder [run_folder $curves codes $corner {sampling 0 temp 27 vdd 1.2}]
         set readings [trim::collect [sheet::read_file [file join $folder sequence.log]] [trim::sequence]]
         dict set result $corner readings $readings
-        dict set result $corner figures [trim::figures $readings]
+        dict set result $corner figures [trim::figures $readings $generate::nominal]
     }
     return $result
 }
@@ -205,7 +206,7 @@ proc generate::code_plot {codes} {
         lappend lines "'$file' using 1:2 with linespoints lw 1.5 pt 7 ps 0.7 lc rgb '[colour $corner]' title '$corner, reference'"
         lappend lines "'$file' using 1:3 with points pt 6 ps 1.4 lc rgb '[colour $corner]' title '$corner, test pin'"
     }
-    set nominal [expr {$trim::nominal * 1e6}]
+    set nominal [expr {$generate::nominal * 1e6}]
     return [plot codes 800,480 [join [list \
         "set xlabel 'trim code'" \
         "set ylabel 'current (uA)'" \

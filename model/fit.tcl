@@ -234,7 +234,7 @@ proc model::error_pct {model transistors} {
 # ngspice deck of the fit: live operating points for the offset and the final levels, the step
 # transient from out at vss (its first microseconds are the wake-up from vss), and a wake-up
 # from vdd
-proc model::deck {root header netlist directory} {
+proc model::deck {root header netlist directory top} {
     variable sequence
     variable edge
     variable stop
@@ -267,8 +267,8 @@ proc model::deck {root header netlist directory} {
         "vpd pdsrc 0 dc {vdd} pwl(0 {vdd} [format %.6g $release] {vdd} [format %.6g [expr {$release + $edge}]] 0)" \
         "xcode c3 c2 c1 c0 0 vdd rhiba_code" \
         "xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins" \
-        "xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba" \
-        "xload out vdd 0 rhiba_load" \
+        "xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest $top" \
+        "xload out 0 rhiba_load" \
         ".ic v(out)={start*vdd}" \
         ".nodeset v(out)=[lindex $sequence 0 1]" \
         ".control" \

@@ -163,17 +163,17 @@ test error-sign {a slower model reads positive, a faster one negative} -body {
 
 # transistor deck
 test deck-header {the corner's header follows the fixture, so that its sampling overrides the fixture's default} -body {
-    set deck [model::deck /root header.spice cells.spice /run]
+    set deck [model::deck /root header.spice cells.spice /run rhiba]
     expr {[string first ".include header.spice" $deck] > [string first ".include /root/benches/fixture.spice" $deck]}
 } -result 1
 
 test deck-input {the input holds each level up to its step and ramps over 2 ns} -body {
-    set deck [model::deck /root header.spice cells.spice /run]
+    set deck [model::deck /root header.spice cells.spice /run rhiba]
     regexp -line {^vin src 0 dc 0.8 pwl\(0 0.8 3e-06 0.8 3.002e-06 0.81 4e-06 0.81 4.002e-06 0.8 } $deck
 } -result 1
 
 test deck-finals {final levels are swept from 0.8 V down to 0.7 V and up to 0.9 V} -body {
-    set deck [model::deck /root header.spice cells.spice /run]
+    set deck [model::deck /root header.spice cells.spice /run rhiba]
     list [regexp -all -inline -line {^dc .*$} $deck] [regexp -all -line {^meas dc } $deck]
 } -result {{{dc vin 0.8 0.7 -0.005} {dc vin 0.8 0.9 0.005}} 5}
 

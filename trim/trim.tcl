@@ -1,7 +1,6 @@
-# rhiba bias trim: step the code, read the test-pin current, pick the code nearest nominal
+# bias trim: step the code, read the test-pin current, pick the code nearest nominal
 
 namespace eval trim {
-    variable nominal 4e-6
     variable codes 16
     variable middle 8
     variable limit_pct 5.0
@@ -64,9 +63,8 @@ proc trim::reference {readings code} {
 }
 
 # every code must be read, positive and rising; the nearest to nominal wins, the lower code on a tie
-proc trim::choose {readings} {
+proc trim::choose {readings nominal} {
     variable codes
-    variable nominal
     for {set code 0} {$code < $codes} {incr code} {
         if {![dict exists $readings $code]} {
             error "no reading at code $code"
@@ -91,19 +89,21 @@ proc trim::choose {readings} {
     return $best
 }
 
-proc trim::percent {current} {
-    variable nominal
+proc trim::percent {current nominal} {
+    if {![string is double -strict $nominal] || $nominal <= 0} {
+        error "nominal current is not a positive number: '$nominal'"
+    }
     return [expr {($current / $nominal - 1.0) * 100.0}]
 }
 
 # figures of one trimmed part: code, residual at the pin, and the reference at the code and at the middle code
-proc trim::figures {readings} {
+proc trim::figures {readings nominal} {
     variable middle
-    set code [choose $readings]
-    set result [dict create code $code residual_pct [percent [current $readings $code]]]
+    set code [choose $readings $nominal]
+    set result [dict create code $code residual_pct [percent [current $readings $code] $nominal]]
     if {[llength [dict get $readings $code]] > 1} {
-        dict set result error_pct [percent [reference $readings $code]]
-        dict set result untrimmed_pct [percent [reference $readings $middle]]
+        dict set result error_pct [percent [reference $readings $code] $nominal]
+        dict set result untrimmed_pct [percent [reference $readings $middle] $nominal]
     }
     return $result
 }
@@ -111,6 +111,26 @@ proc trim::figures {readings} {
 proc trim::accepted {figures} {
     variable limit_pct
     return [expr {abs([dict get $figures residual_pct]) <= $limit_pct}]
+}
+
+# command-line arguments of a bench: the top level's subcircuit name, then positive numbers
+# (the nominal current, and a supply where one is asked for)
+proc trim::arguments {arguments names} {
+    if {[llength $arguments] != [llength $names]} {
+        error "expected [join $names { }], got '[join $arguments { }]'"
+    }
+    set values [dict create]
+    foreach name $names value $arguments {
+        if {$name eq "top"} {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                error "top level is not a subcircuit name: '$value'"
+            }
+        } elseif {![string is double -strict $value] || $value <= 0} {
+            error "$name is not a positive number: '$value'"
+        }
+        dict set values $name $value
+    }
+    return $values
 }
 
 # values of the named environment variables; a missing one is an error
@@ -125,10 +145,11 @@ proc trim::environment {names} {
     return $values
 }
 
-# tester sequence: the code steps through the list, the pin is held at 0.6 V through 1 kohm,
-# and a second rhiba_trim held at the in-circuit degen draws the reference current;
-# a condition, where given, overrides the header's temperature and supply
-proc trim::deck {root header netlist codelist {condition {}}} {
+# tester sequence on the top level top: the code steps through the list, the pin is held at
+# 0.6 V through 1 kohm, and a second copy of its trim block (top_trim) held at the in-circuit
+# degen draws the reference current; a condition, where given, overrides the header's
+# temperature and supply
+proc trim::deck {root header netlist top codelist {condition {}}} {
     variable step_us
     set steps [llength $codelist]
     set stop [expr {$steps * $step_us}]
@@ -157,13 +178,13 @@ proc trim::deck {root header netlist codelist {condition {}}} {
     }
     lappend lines \
         "xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins" \
-        "xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba" \
-        "xload out vdd 0 rhiba_load" \
+        "xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest $top" \
+        "xload out 0 rhiba_load" \
         "xrtest itest tester 0 rppd w=1u l=3.58u b=0" \
         "vtester tester 0 0.6" \
         "ehold hold 0 xdut.degen 0 1" \
         "vreference hold copy dc 0" \
-        "xcopy vdd 0 trim3 trim2 trim1 trim0 copy copyrz copyrz rhiba_trim" \
+        "xcopy vdd 0 trim3 trim2 trim1 trim0 copy copyrz copyrz ${top}_trim" \
         "vcopyrz copyrz 0 0.8" \
         ".control"
     if {[dict exists $condition temperature]} {
@@ -183,9 +204,9 @@ proc trim::deck {root header netlist codelist {condition {}}} {
 }
 
 # runs the sequence in ngspice and returns the readings; a failed run is an error
-proc trim::simulate {name root header netlist codelist {condition {}}} {
+proc trim::simulate {name root header netlist top codelist {condition {}}} {
     set handle [open $name w]
-    puts -nonewline $handle [deck $root $header $netlist $codelist $condition]
+    puts -nonewline $handle [deck $root $header $netlist $top $codelist $condition]
     close $handle
     set log [file rootname $name].log
     if {[catch {exec ngspice -b $name > $log 2>@1} message]} {
