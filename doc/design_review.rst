@@ -5,7 +5,8 @@ The plan of rhiba was reviewed by reading before any circuit was simulated, and 
 added two cases (D1 and D2). Runs of the landed design outside CI found four more (F1 to F4), the
 extracted netlists a fifth (E1), and the fit of the real-number model a sixth (M1). A run of
 the signed-off release outside CI and a fresh clone found two more (S1 and S2), a reading of the
-macro's plan two (H2 and H3), and the macro's extraction one in the model's fit (M2). Each
+macro's plan two (H2 and H3), the macro's extraction one in the model's fit (M2), and a reading
+of the sg13_hv variant's plan two more (H1 and H4). Each
 finding below names the case that fails, how bad it is, the fix taken and the run that shows it. The last column says whether that run exists in this
 release.
 
@@ -213,4 +214,23 @@ release.
      - The pole averaged over the 0.1%, 0.3% and 1% bands, each the slower step's time over
        ln(1/band).
      - row model at typ, slow, fast and skew, macro extracted
+     - yes
+   * - H1
+     - rhiba_hv with stage1 held at vss in power-down: M6 is off at release, M7 charges out, and
+       out keeps rising after it passes inp, to about 1.2 V at typ and 1.27 V at slow by hand
+       calculation, near the 1.32 V that the converter's reference node may see.
+     - risks the 1.32 V ceiling on out
+     - stage1 preset in power-down to a replica diode of M6 fed by about 20 nA, so M6 holds out
+       at vss and conducts at once; M5 6 uA and M7 46 uA (I7/I5 = 7.7 against 6.5).
+     - rows out_peak, out_peak_cycle and out_peak_startup of rhiba_hv: 1.06 V worst (slow,
+       supply ramp), schematic
+     - yes
+   * - H4
+     - The thick-oxide NMOS mirror of rhiba_hv at 16 um2 a device was estimated at 2.2 mV of
+       offset, 2.3 mV in all, against 3 mV.
+     - risks offset (stretch)
+     - Not taken up by area: M3/M4 stay at the NMOS unit's density and length (7.5/2 um,
+       15 um2), the pair is 60 um2 a side. A block run with a 46 um2 mirror gave 1.28 mV against
+       1.54 mV.
+     - row offset of rhiba_hv, 30 samples: 1.26 mV, schematic
      - yes

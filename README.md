@@ -49,7 +49,7 @@ All figures below come from `signoff run signoff/rhiba.toml` on this release (bu
 | `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `supply_live`, output at the input, active power run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `load`, bench load against 10 pF or 12 pF | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
-| `ron`, sampling switch on-resistance | at most 1000 Ohm | 434 Ohm | slow, 12 pF, input 0.75 V | extracted |
+| `ron`, sampling switch on-resistance | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V | extracted |
 | `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 479 ns, missed | slow | extracted |
 | `trim_step`, trim step | at most 5 % | 4.83 % | typ | extracted |
 | `rz_tracking`, Rz against R/8 | -3 to 3 % | 1.15 % | slow | extracted |
@@ -57,9 +57,67 @@ All figures below come from `signoff run signoff/rhiba.toml` on this release (bu
 
 Outside CI, `make crossings` ran the shortest benches on the extracted macro at nine crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V, and sf and fs both hot at 1.08 V and cold at 1.32 V with best-case passives) and at codes 0 and 15 at slow, fast, ss hot at 1.08 V and skew, 206 runs in all. All 396 figures are met. The least margins there are 63.5 dB of gain (skew, code 15, input 0.85 V), 59.0 deg of phase margin (ff cold at 1.32 V, 12 pF), 202 ns of settling (ss hot at 1.08 V, code 0), 1.92 us of wake-up (slow, code 0) and 124 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again on the extracted macro at reltol 1e-6 at typ and slow, and no figure moved by more than 0.5% (doc/tolerance.md).
 
+When the benches were made to serve both variants (the sampling switch from vlow, the top level from the variant file), `signoff run signoff/rhiba.toml` was run before and after the change; no figure of rhiba moved by more than 0.6% (pd at skew, 26.7 to 26.5 nA).
+
 The stretch row settle_fine, a row of the project's own that gates nothing, misses at typ and slow (420 ns and 479 ns against 400 ns) and holds at fast and skew. A tail of about 30 uV decays over some 300 ns after the 0.1% crossing, because the step on the Rz string couples into the interleaved R string and moves the bias (doc/notes/settle-fine-tail.md).
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration in signoff/. signoff/pending keeps one row of the project's own, rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead.
+
+## rhiba_hv, the 3.3 V variant
+
+rhiba_hv is the same reference buffer for a chip whose analog supply is 3.3 V (2.97 to 3.63 V), built of sg13_hv MOS, rppd and cap_cmim. It drives the same 1.2 V converter's reference node with the same input, load and limits, and has the port order of rhiba (spice/rhiba_hv.spice with rhiba_hv_amp, rhiba_hv_bias and rhiba_hv_trim). What differs from rhiba:
+
+| | rhiba | rhiba_hv |
+|---|---|---|
+| Amplifier | NMOS pair, PMOS mirror, NMOS tail, PMOS common source M6, NMOS sink M7 | PMOS pair in its own n-well, NMOS mirror, PMOS tail, NMOS common source M6, PMOS load M7 |
+| Bias | 4 uA, the amplifier mirrors nbias | 2 uA, the amplifier mirrors the PMOS gate line pbias; M3/M4 and M6 run at the density of the beta multiplier's NMOS unit |
+| Trim and Rz strings | PMOS Rz switches, Rz = R/8 | NMOS Rz switches with their gates at vdd, Rz = R/4, R about 38.5 kOhm at code 1000b |
+| pd and trim pins | 1.2 V CMOS | 3.3 V CMOS |
+| out in power-down | floats | held low: stage1 is preset near its operating point, so M6 holds out at vss and conducts at once on release |
+
+An sg13_hv NMOS needs about 0.6 V of VGS, which leaves no room for a tail under an NMOS pair at 0.75 V, so the amplifier is the complement of rhiba's. out must never rise toward 3.3 V, because the converter's reference node lives in the 1.2 V domain, and the rows out_peak, out_peak_cycle and out_peak_startup hold the highest level of out in the wake-up, duty-cycle and supply-ramp runs at 1.32 V or less.
+
+The two variants share every bench and the trim procedure. A configuration names its top level through a variant file in [spice] include (benches/top_rhiba.spice or benches/top_rhiba_hv.spice), which sets the parameter hv that each deck's `.if` reads, the nominal current and the Rz ratio, and the command benches take the top level and the nominal current as arguments (`tclsh benches/trim.tcl rhiba_hv 2e-6`). The testbench's sampling switch stays the sg13_lv transmission gate of the converter's domain, driven from the corner's vlow (1.08, 1.2 and 1.32 V) in the variant's lock and from vdd in rhiba's. The wake-up and duty-cycle runs of the variant start from out at vss only, where power-down holds it.
+
+All figures below come from `signoff run signoff/rhiba_hv.toml` on the schematics of the three blocks, at typ (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -20 C, worst-case rppd and MIM) and fast (ff, 3.63 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed. The run ends SIGNOFF OPEN, with only the row model open: the variant's real-number model is not fitted yet. Its layout, model and datasheet are listed in signoff/pending. Its planted fault dead_injector ties the start-up injector's gate to vss, and the row wake_live catches it.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| `cycle_typ` | at most 100 uV | 54.5 uV | typ, 12 pF |
+| `cycle` | at most 100 uV | 82.0 uV | slow, 10 pF |
+| `gain` | at least 60 dB | 86.7 dB | fast, 10 pF, input 0.75 V |
+| `pm` | at least 55 deg | 63.3 deg | fast, 12 pF, input 0.75 V |
+| `settle` | at most 400 ns | 363 ns | slow, 10 pF |
+| `wake` | at most 3 us | 2.25 us | slow, 12 pF |
+| `startup` | at most 3 us | 1.60 us | slow, 12 pF |
+| `trim` | -5 to 5 % | -1.13 % | fast, 10 pF, 27 C, 3.3 V |
+| `trim_mismatch` | -5 to 5 % | -1.67 % | typ, 27 C, 3.3 V, sample 3 |
+| `untrimmed` | none, reported | -11.1 to 14.3 % | slow, 10 pF, 27 C, 3.3 V (least) and fast, 10 pF, 27 C, 3.3 V (greatest) |
+| `drift` | none, reported | -10.7 to 15.3 % | fast, -20 C, 2.97 V (least) and fast, 85 C, 3.63 V (greatest) |
+| `pd` | at most 200 nA | 39.8 nA | fast, 12 pF |
+| `power` | at most 200 uW | 178 uW | typ, 10 pF |
+| `offset` | at most 3 mV (stretch) | 1.26 mV | typ, 10 pF, sigma, of, 30, samples,, sigma, of, 30, samples |
+| `noise` | at most 40 nV/rtHz (stretch) | 29.4 nV/rtHz | fast, 10 pF |
+| `gain_hot` | at least 60 dB | 86.7 dB | fast, 10 pF, 85 C, input 0.75 V, 2.97 V |
+| `cycle_live` | at most 10 mV | 0.0638 mV | slow, 12 pF |
+| `wake_live` | at most 10 mV | 0.0148 mV | slow, 12 pF |
+| `cycle_start` | at most 10 mV | 0.0107 mV | fast, 12 pF |
+| `wake_start` | at most 10 mV | 0.00993 mV | fast, 12 pF |
+| `startup_live` | at most 10 mV | 0.00450 mV | slow, 12 pF |
+| `supply_live` | at most 10 mV | 0.203 mV | slow, 12 pF |
+| `load` | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V |
+| `ron` | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V |
+| `settle_fine` | at most 400 ns (stretch) | 1000 ns, missed | slow |
+| `trim_step` | at most 5 % | 4.98 % | slow |
+| `rz_tracking` | -3 to 3 % | -0.162 % | fast |
+| `injector` | at most 20 nA | 0.0252 nA | fast |
+| `out_peak` | at most 1.32 V | 0.850 V | fast, 12 pF |
+| `out_peak_cycle` | at most 1.32 V | 0.859 V | fast, 12 pF |
+| `out_peak_startup` | at most 1.32 V | 1.06 V | slow, 12 pF |
+
+doc/notes/hv-against-plan.md compares these figures with the plan's hand estimates.
+
+CROSSINGS
 
 ## Layout
 
@@ -127,6 +185,7 @@ The planted fault comp_on_out wires the Miller array's plate to out instead of c
 | `make corners` | every row at every corner, with the mismatch samples |
 | `make trim CORNER=slow` | the trim procedure at one corner at 27 C and 1.2 V, with the chosen code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at codes 0 and 15, written to doc/crossings.md |
+| `make crossings_hv` | the same for rhiba_hv at its own crossings, written to doc/crossings_hv.md |
 | `make tolerance` | settle, cycle and wake at reltol 1e-6 at typ and slow, written to doc/tolerance.md |
 | `make model CORNER=slow` | the model's fit and its run at one corner, both switch states, with the fitted parameters and both settling times |
 | `make datasheet` | doc/datasheet.md and its plots in doc/plots, from the CI run, the block runs and the curves of sweeps/datasheet.toml |
@@ -153,12 +212,12 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 
 | Folder | Contents |
 |---|---|
-| spice/ | one SPICE subcircuit per block (rhiba_bias, rhiba_trim, rhiba_amp) and the top-level wiring rhiba |
+| spice/ | one SPICE subcircuit per block (rhiba_bias, rhiba_trim, rhiba_amp, and rhiba_hv_bias, rhiba_hv_trim, rhiba_hv_amp) and the top-level wiring of each variant (rhiba, rhiba_hv) |
 | layout/ | one Magic Tcl script per drawn block and one for the macro, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
 | rules/ | the KLayout script of LU.b and the wide-metal spacing rules |
 | sweeps/ | configurations of the crossing, tolerance and datasheet runs and the Tcl script that writes the crossing and tolerance reports |
 | datasheet/ | the datasheet generator, its data reader and the layout renderer |
-| benches/ | ngspice decks, the bench fixture and the Tcl command benches trim, drift and model |
+| benches/ | ngspice decks shared by both variants, the bench fixture, the variant files that name each configuration's top level, and the Tcl command benches trim, drift and model |
 | model/ | the real-number model, its Icarus testbench and the fit procedures |
 | trim/ | the trim procedure, product code used by the production tester and by the trim and drift benches |
 | tests/ | tcltest cases of the trim procedure, the model and its fit, the rule script, the sweep report and the datasheet's data reader, the model's Icarus test of unknown outputs, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |

@@ -80,8 +80,8 @@ All figures in this section come from `signoff run signoff/rhiba.toml`, on one e
 | Settling time to 0.01% | 100 mV step, rising and falling | 359 | 420 | 479 | ns | at most 400 ns (stretch) | `settle_fine` |
 | Error 400 ns after a step | 100 mV step 3 us after power-down is released | 6.40 | 11.3 | 18.2 | uV | at most 100 uV | `cycle` |
 | Wake-up time | to within 1 mV, from out at vss and at vdd | 0.749 | 1.11 | 1.71 | us | at most 3 us | `wake` |
-| Start-up time | to within 1 mV after a 1 us supply ramp, pd low | 0.314 | 0.528 | 0.907 | us | at most 3 us | `startup` |
-| Supply current in power-down |  | 3.04 | 5.17 | 101 | nA | at most 200 nA | `pd` |
+| Start-up time | to within 1 mV after a 1 us supply ramp, pd low | 0.313 | 0.529 | 0.907 | us | at most 3 us | `startup` |
+| Supply current in power-down |  | 3.04 | 5.16 | 101 | nA | at most 200 nA | `pd` |
 | Active power | quiescent, typ corner only | 148 | 148 | 148 | uW | at most 200 uW | `power` |
 | Input offset, sigma | 30 mismatch samples, untrimmed | 1.08 | 1.08 | 1.08 | mV | at most 3 mV (stretch) | `offset` |
 | Input noise density | 100 kHz, estimated from .noise | 27.9 | 29.3 | 32.6 | nV/rtHz | at most 40 nV/rtHz (stretch) | `noise` |
@@ -106,8 +106,8 @@ The figures below are from the extracted layout, run `signoff run signoff/rhiba.
 | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
 | Wake-up time, from release to within 1 mV | 0.749 | 1.11 | 1.71 | us | at most 3 us |
-| Start-up time, from the end of the supply ramp to within 1 mV | 0.314 | 0.528 | 0.907 | us | at most 3 us |
-| Supply current in power-down | 3.04 | 5.17 | 101 | nA | at most 200 nA |
+| Start-up time, from the end of the supply ramp to within 1 mV | 0.313 | 0.529 | 0.907 | us | at most 3 us |
+| Supply current in power-down | 3.04 | 5.16 | 101 | nA | at most 200 nA |
 | Active power | 148 | 148 | 148 | uW | at most 200 uW |
 | Start-up injector current once the bias runs | 0.00382 | 0.00583 | 0.00724 | nA | at most 20 nA |
 
@@ -256,7 +256,7 @@ Each row of signoff/rhiba.toml with its worst figure over the corners, from `sig
 | `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `supply_live`, output at the input, active power run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `load`, bench load against 10 pF or 12 pF | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
-| `ron`, sampling switch on-resistance | at most 1000 Ohm | 434 Ohm | slow, 12 pF, input 0.75 V | extracted |
+| `ron`, sampling switch on-resistance | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V | extracted |
 | `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 479 ns, missed | slow | extracted |
 | `trim_step`, trim step | at most 5 % | 4.83 % | typ | extracted |
 | `rz_tracking`, Rz against R/8 | -3 to 3 % | 1.15 % | slow | extracted |
