@@ -8,7 +8,7 @@ xm2a stage1 inp tail tail sg13_hv_pmos w=60u l=0.5u ng=12 $ 30 um2, 60 um2 a sid
 xm2b stage1 inp tail tail sg13_hv_pmos w=60u l=0.5u ng=12 $ 30 um2, 60 um2 a side for offset, short for gm
 
 * mirror load
-* at the density of the nmos unit, so that stage1 rests at the vgs that m6 needs for 46 uA
+* at the density of the nmos unit, so that stage1 rests at the vgs that m6 needs for 42 uA
 xm3 mirror mirror vss vss sg13_hv_nmos w=7.5u l=2u ng=1 $ 1.5 nmos units, 3 uA
 xm4 stage1 mirror vss vss sg13_hv_nmos w=7.5u l=2u ng=1 $ 1.5 nmos units, 3 uA
 
@@ -18,52 +18,51 @@ xm5_1 tail pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 3 for 6 uA
 xm5_2 tail pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 3 for 6 uA
 
 * output stage
-xm6_0 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_1 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_2 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_3 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_4 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_5 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_6 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_7 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_8 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_9 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_10 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_11 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_12 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_13 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_14 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_15 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_16 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_17 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_18 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_19 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_20 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_21 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm6_22 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 23 for 46 uA
-xm7_0 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_1 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_2 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_3 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_4 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_5 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_6 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_7 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_8 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_9 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_10 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_11 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_12 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_13 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_14 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_15 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_16 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_17 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_18 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_19 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_20 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_21 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
-xm7_22 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 23 for 46 uA
+* 21 units each, two fewer than in the first cut. the current of the two m7 units goes to the
+* bias block's amplifier line, which keeps the active power at typ under 200 uw, and m6 keeps
+* the density of m7
+xm6_0 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_1 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_2 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_3 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_4 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_5 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_6 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_7 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_8 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_9 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_10 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_11 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_12 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_13 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_14 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_15 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_16 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_17 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_18 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_19 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm6_20 out stage1 vss vss sg13_hv_nmos w=5u l=2u ng=1 $ nmos unit, 21 for 42 uA
+xm7_0 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_1 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_2 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_3 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_4 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_5 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_6 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_7 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_8 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_9 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_10 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_11 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_12 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_13 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_14 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_15 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_16 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_17 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_18 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_19 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
+xm7_20 out pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ pmos unit, 21 for 42 uA
 
 * miller capacitor
 xcc1 stage1 comp cap_cmim w=19.1u l=19.1u $ 0.55 pF, 2.2 pF in all

@@ -1,4 +1,4 @@
-.subckt rhiba_hv_bias vdd vss pd pd_b degen pbias itest
+.subckt rhiba_hv_bias vdd vss pd pd_b degen pbias pamp itest
 
 * power-down inverter
 xinvp pd_b pd vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum length, drives the amplifier's presets
@@ -17,8 +17,19 @@ xmb1 mid_b gate_n degen vss sg13_hv_nmos w=5u l=2u ng=1 $ one of four copies of 
 xmb2 mid_b gate_n degen vss sg13_hv_nmos w=5u l=2u ng=1 $ one of four copies of ma
 xmb3 mid_b gate_n degen vss sg13_hv_nmos w=5u l=2u ng=1 $ one of four copies of ma
 xmb4 mid_b gate_n degen vss sg13_hv_nmos w=5u l=2u ng=1 $ one of four copies of ma
-xpa gate_n pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, copied by the amplifier
-xpb pbias pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, copied by the amplifier
+xpa gate_n pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, same as the amplifier's
+xpb pbias pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, same as the amplifier's
+
+* amplifier line
+* the tail and m7 mirror diodes of their own and not pbias. on pbias their 1.3 pf of gate slowed
+* the loop after wake-up to a time constant of about 430 ns at ss, 85 c and 2.97 v, and a step
+* at out reached the loop through the gate-drain capacitance of m7
+xmcu1 pamp gate_n mid_c vss sg13_hv_nmos w=20u l=2u ng=2 $ copy of the upper half
+xmcu2 pamp gate_n mid_c vss sg13_hv_nmos w=20u l=2u ng=2 $ copy of the upper half
+xmc1 mid_c gate_n vss vss sg13_hv_nmos w=5u l=2u ng=1 $ copy of ma
+xmc2 mid_c gate_n vss vss sg13_hv_nmos w=5u l=2u ng=1 $ copy of ma
+xpc1 pamp pamp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, two halve the line's recovery from a step at out
+xpc2 pamp pamp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, two halve the line's recovery from a step at out
 
 * test copy
 * a plain unit is enough, because the hv pmos at l = 4 um moves by about 0.5 % between 1 v and 3.3 v of drain
@@ -26,6 +37,7 @@ xpt itest pbias vdd vdd sg13_hv_pmos w=4u l=4u ng=1 $ unit device, drain near xp
 
 * power-down clamps
 xcp pbias pd_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 $ minimum size, lifts the pbias line in under 100 ns
+xcpa pamp pd_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 $ minimum size, lifts the amplifier line in under 100 ns
 xcn gate_n pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum size clamp
 
 * start-up
