@@ -221,8 +221,8 @@ release.
        calculation, near the 1.32 V that the converter's reference node may see.
      - risks the 1.32 V ceiling on out
      - stage1 preset in power-down to a replica diode of M6 fed by about 20 nA, so M6 holds out
-       at vss and conducts at once; M5 6 uA and M7 46 uA (I7/I5 = 7.7 against 6.5).
-     - rows out_peak, out_peak_cycle and out_peak_startup of rhiba_hv: 1.06 V worst (slow,
+       at vss and conducts at once; M5 6 uA and M7 42 uA (I7/I5 = 7.0 against 6.45).
+     - rows out_peak, out_peak_cycle and out_peak_startup of rhiba_hv: 1.09 V worst (slow,
        supply ramp), schematic
      - yes
    * - H4
@@ -232,5 +232,5 @@ release.
      - Not taken up by area: M3/M4 stay at the NMOS unit's density and length (7.5/2 um,
        15 um2), the pair is 60 um2 a side. A block run with a 46 um2 mirror gave 1.28 mV against
        1.54 mV.
-     - row offset of rhiba_hv, 30 samples: 1.26 mV, schematic
+     - row offset of rhiba_hv, 30 samples: 1.76 mV, schematic
      - yes

@@ -83,41 +83,41 @@ All figures below come from `signoff run signoff/rhiba_hv.toml` on the schematic
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| `cycle_typ` | at most 100 uV | 54.5 uV | typ, 12 pF |
-| `cycle` | at most 100 uV | 82.0 uV | slow, 10 pF |
+| `cycle_typ` | at most 100 uV | 6.50 uV | typ, 12 pF |
+| `cycle` | at most 100 uV | 6.50 uV | typ, 12 pF |
 | `gain` | at least 60 dB | 86.7 dB | fast, 10 pF, input 0.75 V |
-| `pm` | at least 55 deg | 63.3 deg | fast, 12 pF, input 0.75 V |
-| `settle` | at most 400 ns | 363 ns | slow, 10 pF |
-| `wake` | at most 3 us | 2.25 us | slow, 12 pF |
-| `startup` | at most 3 us | 1.60 us | slow, 12 pF |
-| `trim` | -5 to 5 % | -1.13 % | fast, 10 pF, 27 C, 3.3 V |
-| `trim_mismatch` | -5 to 5 % | -1.67 % | typ, 27 C, 3.3 V, sample 3 |
-| `untrimmed` | none, reported | -11.1 to 14.3 % | slow, 10 pF, 27 C, 3.3 V (least) and fast, 10 pF, 27 C, 3.3 V (greatest) |
-| `drift` | none, reported | -10.7 to 15.3 % | fast, -20 C, 2.97 V (least) and fast, 85 C, 3.63 V (greatest) |
-| `pd` | at most 200 nA | 39.8 nA | fast, 12 pF |
-| `power` | at most 200 uW | 178 uW | typ, 10 pF |
-| `offset` | at most 3 mV (stretch) | 1.26 mV | typ, 10 pF, sigma, of, 30, samples,, sigma, of, 30, samples |
-| `noise` | at most 40 nV/rtHz (stretch) | 29.4 nV/rtHz | fast, 10 pF |
+| `pm` | at least 55 deg | 61.6 deg | fast, 12 pF, input 0.75 V |
+| `settle` | at most 400 ns | 284 ns | typ, 12 pF |
+| `wake` | at most 3 us | 0.964 us | slow, 12 pF |
+| `startup` | at most 3 us | 0.777 us | slow, 12 pF |
+| `trim` | -5 to 5 % | 1.19 % | slow, 10 pF, 27 C, 3.3 V |
+| `trim_mismatch` | -5 to 5 % | -2.28 % | typ, 27 C, 3.3 V, sample 8 |
+| `untrimmed` | none, reported | -10.9 to 14.4 % | slow, 10 pF, 27 C, 3.3 V (least) and fast, 12 pF, 27 C, 3.3 V (greatest) |
+| `drift` | none, reported | -10.8 to 15.1 % | fast, -20 C, 2.97 V (least) and fast, 85 C, 3.63 V (greatest) |
+| `pd` | at most 200 nA | 39.9 nA | fast, 12 pF |
+| `power` | at most 200 uW | 191 uW | typ, 12 pF |
+| `offset` | at most 3 mV (stretch) | 1.76 mV | typ, 10 pF, sigma of 30 samples |
+| `noise` | at most 40 nV/rtHz (stretch) | 29.2 nV/rtHz | fast, 12 pF |
 | `gain_hot` | at least 60 dB | 86.7 dB | fast, 10 pF, 85 C, input 0.75 V, 2.97 V |
-| `cycle_live` | at most 10 mV | 0.0638 mV | slow, 12 pF |
-| `wake_live` | at most 10 mV | 0.0148 mV | slow, 12 pF |
-| `cycle_start` | at most 10 mV | 0.0107 mV | fast, 12 pF |
-| `wake_start` | at most 10 mV | 0.00993 mV | fast, 12 pF |
-| `startup_live` | at most 10 mV | 0.00450 mV | slow, 12 pF |
-| `supply_live` | at most 10 mV | 0.203 mV | slow, 12 pF |
+| `cycle_live` | at most 10 mV | 0.00470 mV | fast, 10 pF |
+| `wake_live` | at most 10 mV | 0.00310 mV | fast, 10 pF |
+| `cycle_start` | at most 10 mV | 0.0114 mV | fast, 12 pF |
+| `wake_start` | at most 10 mV | 0.0106 mV | fast, 12 pF |
+| `startup_live` | at most 10 mV | 0.00310 mV | fast, 10 pF |
+| `supply_live` | at most 10 mV | 0.00310 mV | fast, 10 pF |
 | `load` | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V |
 | `ron` | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V |
-| `settle_fine` | at most 400 ns (stretch) | 1000 ns, missed | slow |
+| `settle_fine` | at most 400 ns (stretch) | 354 ns | slow |
 | `trim_step` | at most 5 % | 4.98 % | slow |
 | `rz_tracking` | -3 to 3 % | -0.162 % | fast |
-| `injector` | at most 20 nA | 0.0252 nA | fast |
-| `out_peak` | at most 1.32 V | 0.850 V | fast, 12 pF |
-| `out_peak_cycle` | at most 1.32 V | 0.859 V | fast, 12 pF |
-| `out_peak_startup` | at most 1.32 V | 1.06 V | slow, 12 pF |
+| `injector` | at most 20 nA | 0.0262 nA | fast |
+| `out_peak` | at most 1.32 V | 0.854 V | fast, 12 pF |
+| `out_peak_cycle` | at most 1.32 V | 0.861 V | fast, 12 pF |
+| `out_peak_startup` | at most 1.32 V | 1.09 V | slow, 12 pF |
 
 doc/notes/hv-against-plan.md compares these figures with the plan's hand estimates.
 
-CROSSINGS
+Outside CI, `make crossings_hv` ran the variant's shortest benches on its schematics at seven crossings (ss at 85 C and 2.97 V with worst-case passives; ff at 85 C and 2.97 V, sf and fs at 85 C and 2.97 V and at -20 C and 3.63 V, and ff at -20 C and 3.63 V, each with best-case passives), the trim at ss with best-case and ff with worst-case passives at 27 C, and codes 0 and 15 at slow, fast and ss hot at 2.97 V, 158 runs in all. All 264 figures are met (doc/crossings_hv.md). The least margins there are 59.6 deg of phase margin (fast, code 15, 12 pF), 86.4 dB of gain (fast, code 15), 338 ns of settling (ss hot at 2.97 V, code 0, 12 pF), 1.14 us of wake-up (slow, code 0) and 46 nA in power-down (ff cold at 3.63 V). The active power, limited at typ only, reaches 227 uW at sf, 85 C and 2.97 V. The first cut missed the settle row there by up to 877 ns, because the amplifier's 26 PMOS units hung on the beta multiplier's own diode node and slowed its start; the amplifier now mirrors a line of its own (doc/notes/hv-settle-hot.md).
 
 ## Layout
 
