@@ -36,23 +36,22 @@ signoff:
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-# magic exits 0 even when a script stops on an error, so the file itself is checked; a block
-# with a post-step (the trim array's EXTBlock) runs it on the written GDS
+# magic exits 0 even when a script stops on an error, so the files themselves are checked; a
+# block with a post-step (the trim array's EXTBlock) runs it on the written GDS, and a script
+# that writes a LEF abstract (the macro's) must leave it in build/lef
 build/gds/%.gds: layout/%.tcl layout/draw.tcl
-	@mkdir -p build/gds && rm -f $@
+	@mkdir -p build/gds build/lef && rm -f $@ build/lef/$*.lef
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	@test -s $@ || (cat build/$*.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
+	@if grep -q '^lef write' $<; then test -s build/lef/$*.lef || \
+		{ cat build/$*.magic.log; echo "make layout: build/lef/$*.lef was not written" >&2; exit 1; }; fi
 	@if [ -f layout/$*_extblock.py ]; then echo "$(PYTHON_EXE) layout/$*_extblock.py $@"; \
 		$(PYTHON_EXE) layout/$*_extblock.py $@ || exit 1; fi
 
 build/gds/rhiba_trim.gds: layout/rhiba_trim_extblock.py
 
-# the macro reads the leaves' GDS and writes its LEF abstract beside its GDS
-build/gds/rhiba.gds: layout/rhiba.tcl layout/draw.tcl $(LEAVES:%=build/gds/%.gds)
-	@mkdir -p build/gds build/lef && rm -f $@ build/lef/rhiba.lef
-	$(MAGIC) layout/rhiba.tcl > build/rhiba.magic.log 2>&1 || (cat build/rhiba.magic.log; exit 1)
-	@test -s $@ || (cat build/rhiba.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
-	@test -s build/lef/rhiba.lef || (cat build/rhiba.magic.log; echo "make layout: build/lef/rhiba.lef was not written" >&2; exit 1)
+# the macro reads the leaves' GDS
+build/gds/rhiba.gds: $(LEAVES:%=build/gds/%.gds)
 
 pex: layout
 	@for cell in $(DRAWN); do \

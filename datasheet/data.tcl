@@ -225,6 +225,7 @@ proc sheet::cells {path} {
     set library {}
     set extracted {}
     set shared [dict create]
+    set cells [dict create]
     set block ""
     set entry [dict create]
     foreach line [concat [split [read_file $path] \n] {{[end]}}] {
@@ -253,7 +254,7 @@ proc sheet::cells {path} {
     }
     foreach cell $library {
         set settings $shared
-        if {[info exists cells] && [dict exists $cells $cell]} {
+        if {[dict exists $cells $cell]} {
             set settings [dict merge $shared [dict get $cells $cell]]
         }
         if {[dict exists $settings layout] && [dict exists $settings parasitics]

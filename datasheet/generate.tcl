@@ -376,6 +376,7 @@ proc generate::model_parameters {} {
 }
 
 proc generate::main {arguments} {
+    variable nominal
     variable ci
     variable curves
     variable output
@@ -407,7 +408,7 @@ proc generate::main {arguments} {
     set text [text::document [dict create \
         report $report values $values locked $locked own $own source $source \
         curve_source $curve_source curve_values $curve_values curve_command $curve_command \
-        codes $codes images $images layouts $layouts blocks $blocks macro $macro lef $lef model $model \
+        codes $codes nominal $nominal images $images layouts $layouts blocks $blocks macro $macro lef $lef model $model \
         ports [sheet::ports [path spice rhiba.spice] rhiba]]]
     sheet::write_file [path $output] $text
     puts "$output written from $ci and $curves"

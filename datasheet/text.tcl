@@ -455,11 +455,11 @@ proc text::trim_section {data} {
     append text "1. Hold itest at 0.6 V through 1 kOhm, with pd low and the input at 0.8 V.\n"
     append text "2. Step the code from 0 to [expr {$trim::codes - 1}], [format %g $trim::step_us] us a code, and read the itest current at the end of each step.\n"
     append text "3. Check that every reading is present, positive and rising with the code. A missing reading or a current that falls as the code rises (a sign or wiring error) fails the part.\n"
-    append text "4. Choose the code whose reading is nearest [number [expr {$generate::nominal * 1e6}]] uA, the lower code on a tie.\n"
-    append text "5. Reject the part if the reading at the chosen code is more than [format %g $trim::limit_pct]% from [number [expr {$generate::nominal * 1e6}]] uA.\n\n"
+    append text "4. Choose the code whose reading is nearest [number [expr {[dict get $data nominal] * 1e6}]] uA, the lower code on a tie.\n"
+    append text "5. Reject the part if the reading at the chosen code is more than [format %g $trim::limit_pct]% from [number [expr {[dict get $data nominal] * 1e6}]] uA.\n\n"
     set readings [dict get $codes typ readings]
-    set bottom [expr {[trim::reference $readings 0] / $generate::nominal}]
-    set top [expr {[trim::reference $readings [expr {$trim::codes - 1}]] / $generate::nominal}]
+    set bottom [expr {[trim::reference $readings 0] / [dict get $data nominal]}]
+    set top [expr {[trim::reference $readings [expr {$trim::codes - 1}]] / [dict get $data nominal]}]
     append text "At the typ corner the code spans [number $bottom] to [number $top] times the nominal current. "
     append text "The largest step from one code to the next is [figure $data trim_step] from the R string alone on the [dict get $data source] layout (`signoff run signoff/rhiba.toml`), so a good part is within half a step at the test pin. "
     append text "The trim row judges the bias itself. Its testbench reads the reference current of the beta multiplier at the chosen code through a copy of the R string held at the in-circuit degen node.\n\n"

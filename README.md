@@ -61,7 +61,7 @@ When the benches were made to serve both variants (the sampling switch from vlow
 
 The stretch row settle_fine, a row of the project's own that gates nothing, misses at typ and slow (420 ns and 479 ns against 400 ns) and holds at fast and skew. A tail of about 30 uV decays over some 300 ns after the 0.1% crossing, because the step on the Rz string couples into the interleaved R string and moves the bias (doc/notes/settle-fine-tail.md).
 
-The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration in signoff/. signoff/pending keeps one row of the project's own, rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead.
+The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration of rhiba in signoff/, and SIGNOFF OPEN on rhiba_hv's (see its section). signoff/pending keeps the row rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead; the row settle_fine with its missed figures; and the variant's model row and its unbuilt layout, model and datasheet.
 
 ## rhiba_hv, the 3.3 V variant
 
