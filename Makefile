@@ -2,7 +2,11 @@ CONFIG := signoff/rhiba.toml
 CORNER ?= typ
 TYPICAL_BENCHES := cycle loop settle wake supply
 LEAVES := rhiba_amp rhiba_bias rhiba_trim
-DRAWN := $(LEAVES) rhiba
+HV_LEAVES := rhiba_hv_amp rhiba_hv_bias rhiba_hv_trim
+# every script in layout/ but the shared procedures draws one cell
+DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+# the cells with rppd, which Magic writes without EXTBlock
+RESISTORS := rhiba_trim rhiba_hv_trim
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -37,25 +41,25 @@ signoff:
 layout: $(DRAWN:%=build/gds/%.gds)
 
 # magic exits 0 even when a script stops on an error, so the files themselves are checked; a
-# block with a post-step (the trim array's EXTBlock) runs it on the written GDS, and a script
-# that writes a LEF abstract (the macro's) must leave it in build/lef
+# block with rppd gets EXTBlock on the written GDS, and a script that writes a LEF abstract
+# (a macro's) must leave it in build/lef
 build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds build/lef && rm -f $@ build/lef/$*.lef
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	@test -s $@ || (cat build/$*.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
 	@if grep -q '^lef write' $<; then test -s build/lef/$*.lef || \
 		{ cat build/$*.magic.log; echo "make layout: build/lef/$*.lef was not written" >&2; exit 1; }; fi
-	@if [ -f layout/$*_extblock.py ]; then echo "$(PYTHON_EXE) layout/$*_extblock.py $@"; \
-		$(PYTHON_EXE) layout/$*_extblock.py $@ || exit 1; fi
+	$(if $(filter $*,$(RESISTORS)),$(PYTHON_EXE) layout/extblock.py $@)
 
-build/gds/rhiba_trim.gds: layout/rhiba_trim_extblock.py
+$(RESISTORS:%=build/gds/%.gds): layout/extblock.py
 
-# the macro reads the leaves' GDS
+# a macro reads its leaves' GDS
 build/gds/rhiba.gds: $(LEAVES:%=build/gds/%.gds)
+build/gds/rhiba_hv.gds: $(HV_LEAVES:%=build/gds/%.gds)
 
 pex: layout
 	@for cell in $(DRAWN); do \
-		config=signoff/$$cell.toml; [ $$cell = rhiba ] && config=signoff/rhiba_macro.toml; \
+		config=signoff/$$cell.toml; [ -f signoff/$${cell}_macro.toml ] && config=signoff/$${cell}_macro.toml; \
 		signoff extract $$config $$cell > build/$$cell.extract.log 2>&1 || { cat build/$$cell.extract.log; exit 1; }; \
 		awk -v cell=$$cell '/^Cw/ { total += $$4; count++ } END { if (!count) exit 1; printf "%s: %.1f fF of wiring capacitance in %d capacitors\n", cell, total*1e15, count }' \
 			build/extracted/$$cell.spice || { echo "make pex: no wiring capacitance in build/extracted/$$cell.spice" >&2; exit 1; }; \

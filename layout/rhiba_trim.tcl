@@ -1,5 +1,5 @@
 # run from the project root; Magic writes rppd without EXTBlock, which
-# layout/rhiba_trim_extblock.py then adds to build/gds/rhiba_trim.gds
+# layout/extblock.py then adds to build/gds/rhiba_trim.gds
 
 file mkdir build/mag/rhiba_trim build/gds
 cd build/mag/rhiba_trim

@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rhiba_trim.gds"
+path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
 polyres = layout.layer(128, 0)

@@ -9,4 +9,4 @@ Four slips of the first layout runs came from the kit's Magic generators rather 
 | vias drawn at a size other than the box's | sg13g2::via1_draw and the other via procedures read the box in internal units | the scripts switch to internal units around each call |
 | M2.b, M2.d and V1.b errors on the small devices | the generator's metal2 stubs over the terminal vias are too short and too close | devices are generated without vias, and the scripts place their own on the trunks |
 
-The rppd cells come out of Magic without EXTBlock, so the kit's LVS deck saw no resistor. layout/rhiba_trim_extblock.py draws EXTBlock over the pSD of each resistor cell after the GDS is written, as part of `make layout`.
+The rppd cells come out of Magic without EXTBlock, so the kit's LVS deck saw no resistor. layout/extblock.py draws EXTBlock over the pSD of each resistor cell after the GDS is written, as part of `make layout`.
