@@ -7,11 +7,14 @@ HV_LEAVES := rhiba_hv_amp rhiba_hv_bias rhiba_hv_trim
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 # the cells with rppd, which Magic writes without EXTBlock
 RESISTORS := rhiba_trim rhiba_hv_trim
+# the hard macros, each with its LEF abstract
+MACROS := $(patsubst signoff/%_macro.toml,%,$(wildcard signoff/*_macro.toml))
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners trim test test-tcl signoff layout pex rules crossings crossings_hv tolerance model datasheet clean
+.PHONY: typ corners trim test test-tcl signoff layout pex rules pins crossings crossings_hv tolerance model datasheet clean
 
 typ: layout
 	@for bench in $(TYPICAL_BENCHES); do \
@@ -24,7 +27,7 @@ corners: layout
 trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at temp=27 --at vdd=1.2
 
-test: test-tcl rules
+test: test-tcl rules pins
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -47,7 +50,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds build/lef && rm -f $@ build/lef/$*.lef
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	@test -s $@ || (cat build/$*.magic.log; echo "make layout: $@ was not written" >&2; exit 1)
-	@if grep -q '^lef write' $<; then test -s build/lef/$*.lef || \
+	@if grep -q '^abstract ' $<; then test -s build/lef/$*.lef || \
 		{ cat build/$*.magic.log; echo "make layout: build/lef/$*.lef was not written" >&2; exit 1; }; fi
 	$(if $(filter $*,$(RESISTORS)),$(PYTHON_EXE) layout/extblock.py $@)
 
@@ -76,6 +79,16 @@ rules: layout
 		echo "rules $$cell: $$markers markers"; \
 		[ "$$markers" = 0 ] || { grep -o "<category>[^<]*</category>" build/$$cell.rules.lyrdb | sort | uniq -c; status=1; }; \
 	done; exit $$status
+
+# each macro's LEF as the kit's OpenROAD reads it beside the platform's technology LEF, with
+# the use and direction of every pin
+pins: layout
+	@[ -n "$(MACROS)" ] || { echo "make pins: no macro configuration in signoff/" >&2; exit 1; }
+	@for cell in $(MACROS); do \
+		TECH_LEF=$(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef LEF=build/lef/$$cell.lef \
+			openroad -no_init -exit rules/pins.tcl > build/$$cell.pins.log 2>&1 || { cat build/$$cell.pins.log; exit 1; }; \
+		grep -E "^($$cell |pins: )" build/$$cell.pins.log; \
+	done
 
 # runs outside CI, recorded with every figure in doc/
 crossings crossings_hv tolerance: layout

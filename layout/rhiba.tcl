@@ -1,37 +1,9 @@
 source layout/draw.tcl
 open_cell rhiba
 
-# the leaves are read from their own GDS and written back unchanged, so that the trim block
-# keeps the EXTBlock that its post-step added; their generated devices of the same name are
-# the same cell
-gds readonly true
-gds noduplicates true
-foreach leaf {rhiba_amp rhiba_bias rhiba_trim} {
-    gds read ../../gds/$leaf.gds
-}
-load rhiba
+read_leaves rhiba {rhiba_amp rhiba_bias rhiba_trim}
 
 # leaves
-
-# each leaf is placed by its own origin; 270 turns it a quarter counterclockwise
-proc place {cell name orientation x y} {
-    global origin turned
-    getcell $cell $orientation child 0 0 parent $x $y
-    identify $name
-    select clear
-    set origin($name) [list $x $y]
-    set turned($name) [expr {$orientation == 270}]
-}
-
-# a point of a leaf, given in the leaf's own coordinates, in the macro's
-proc at {name x y} {
-    global origin turned
-    lassign $origin($name) x0 y0
-    if {$turned($name)} {
-        return [list [expr {$x0 - $y}] [expr {$y0 + $x}]]
-    }
-    return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
-}
 
 set width 171.0
 set height 202.6
@@ -42,101 +14,12 @@ place rhiba_amp xamp 0 6.6 0.1
 place rhiba_bias xbias 270 146.86 0.1
 place rhiba_trim xtrim 270 138.6 56.4
 
-# wiring procedures
+# supply rings, vss outside and vdd inside
 
-proc hbar {layer x0 x1 y half} {
-    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-}
-
-proc vbar {layer x y0 y1 half} {
-    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
-# bars of one layer through a list of points, each leg horizontal or vertical
-proc path {layer half points} {
-    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
-        lassign [lrange $points $i [expr {$i + 3}]] x0 y0 x1 y1
-        if {$y0 == $y1} {
-            hbar $layer $x0 $x1 $y0 $half
-        } else {
-            vbar $layer $x0 $y0 $y1 $half
-        }
-    }
-}
-
-# vias from metal "from" up to metal "to" at one point, at least 0.5 um wide from metal3 up
-proc stack {x y from to {half 0.2}} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y [expr {$level >= 3 ? max($half, 0.25) : $half}]
-    }
-}
-
-# a net of the top level named where a bench can probe it
-proc name {net layer x y} {
-    box values {*}[snap [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-    label $net c $layer
-}
-
-# a pin on metal that reaches the macro's edge, labelled over its whole stub
-proc edge_pin {net layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    box values {*}[snap $x0 $y0 $x1 $y1]
-    label $net c $layer
-    select area label
-    port make
-    select clear
-}
-
-# a pin on the bottom edge at x_pin, on metal4 from a riser at x y whose stack starts at metal
-# "from", and down to metal3 at the edge
-proc bottom_pin {net x y from x_pin} {
-    stack $x $y $from 4
-    path m4 0.25 [list $x $y $x_pin $y $x_pin 0.5]
-    via 3 $x_pin 0.5 0.25
-    edge_pin $net m3 [expr {$x_pin - 0.4}] 0 [expr {$x_pin + 0.4}] 1.0
-}
-
-# the kit's p+ antenna diode in its own n-well, its anode brought up to metal2 and on to the
-# pin's metal, and its n-well tie ring carried on metal1 to a via stack on the vdd ring at x_vdd
-proc diode {name x y top x_vdd} {
-    box values {*}[snap $x $y $x $y]
-    magic::gencell sg13g2::dpantenna $name w 0.78 l 0.78
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    set cx [expr {($x0 + $x1) / 2}]
-    set cy [expr {($y0 + $y1) / 2}]
-    stack $cx $cy 2 $top
-    rect m1 [expr {$cx + 0.7}] [expr {$cy - 0.2}] $x_vdd [expr {$cy + 0.2}]
-    stack $x_vdd $cy 1 5
-    return [list $cx $cy]
-}
-
-# supply ring
-
-# two rings, vss outside and vdd inside, each on metal5 and topmetal1 joined by topvia1
 set ring 2.2
 set inset 3.9
-proc ring {x0 y0 x1 y1} {
-    global ring
-    foreach layer {m5 m6} {
-        rect $layer $x0 $y0 $x1 [expr {$y0 + $ring}]
-        rect $layer $x0 [expr {$y1 - $ring}] $x1 $y1
-        rect $layer $x0 $y0 [expr {$x0 + $ring}] $y1
-        rect $layer [expr {$x1 - $ring}] $y0 $x1 $y1
-    }
-    set mid [expr {$ring / 2}]
-    for {set x [expr {$x0 + 5.0}]} {$x < $x1 - 4.0} {set x [expr {$x + 10.0}]} {
-        via 5 $x [expr {$y0 + $mid}] 0.5
-        via 5 $x [expr {$y1 - $mid}] 0.5
-    }
-    for {set y [expr {$y0 + 5.0}]} {$y < $y1 - 4.0} {set y [expr {$y + 10.0}]} {
-        via 5 [expr {$x0 + $mid}] $y 0.5
-        via 5 [expr {$x1 - $mid}] $y 0.5
-    }
-}
-ring 0 0 $width $height
-ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
+ring 0 0 $width $height $ring
+ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}] $ring
 set vss_left [expr {$ring / 2}]
 set vdd_left [expr {$inset + $ring / 2}]
 set vdd_top [expr {$height - $inset - $ring / 2}]
@@ -276,20 +159,6 @@ foreach bit {trim3 trim2 trim1 trim0} y_track {-22.3 -23.1 -23.9 -24.7} {
     incr k
 }
 
-# the abstract: metal5 to topmetal2 obstructed over the mim arrays, so that no chip wire runs
-# over stage1 and nbias, and the outline fixed at the rings' outer edge
-lassign [at xamp 1.6 92.59] x0 y0
-lassign [at xamp 76.7 167.69] x1 y1
-foreach layer {obsm5 obsm6 obsm7} {
-    tech unlock $layer
-    rect $layer $x0 $y0 $x1 $y1
-}
-box values 0 0 $width $height
-units internal
-property FIXED_BBOX [box values]
-units microns
-
-finish rhiba
-file mkdir ../../lef
-lef write ../../lef/rhiba.lef -pinonly
+# the abstract, with the miller and nbias arrays obstructed
+abstract rhiba $width $height [list [concat [at xamp 1.6 92.59] [at xamp 76.7 167.69]]]
 quit -noprompt
