@@ -1,4 +1,4 @@
-# drawing procedures of the amplifier and bias layouts, sourced from the project root
+# drawing procedures of the layouts, sourced from the project root
 
 # a stale cell on disk with a generated name would be loaded in place of the new one
 proc open_cell {name} {
