@@ -18,3 +18,5 @@ xcopy drain gate source bulk sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends rhiba_hv
 .subckt rhiba_hv_trim vdd vss trim3 trim2 trim1 trim0 degen comp out
 .ends rhiba_hv_trim
+.subckt rhiba_hv_amp vdd vss inp sense out comp pd pd_b pbias
+.ends rhiba_hv_amp

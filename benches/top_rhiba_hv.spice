@@ -17,3 +17,5 @@ xcopy drain gate source bulk sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends rhiba
 .subckt rhiba_trim vdd vss trim3 trim2 trim1 trim0 degen comp out
 .ends rhiba_trim
+.subckt rhiba_amp vdd vss inp sense out comp pd_b nbias
+.ends rhiba_amp
