@@ -3,8 +3,9 @@ CORNER ?= typ
 TYPICAL_BENCHES := cycle loop settle wake supply
 LEAVES := rhiba_amp rhiba_bias rhiba_trim
 HV_LEAVES := rhiba_hv_amp rhiba_hv_bias rhiba_hv_trim
-# every script in layout/ but the shared procedures draws one cell
-DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+# every script in layout/ draws one cell, but for the shared procedures in layout/draw*.tcl
+PROCEDURES := $(wildcard layout/draw*.tcl)
+DRAWN := $(filter-out $(PROCEDURES:layout/%.tcl=%),$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 # the cells with rppd, which Magic writes without EXTBlock
 RESISTORS := rhiba_trim rhiba_hv_trim
 # the hard macros, each with its LEF abstract
@@ -46,7 +47,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 # magic exits 0 even when a script stops on an error, so the files themselves are checked; a
 # block with rppd gets EXTBlock on the written GDS, and a script that writes a LEF abstract
 # (a macro's) must leave it in build/lef
-build/gds/%.gds: layout/%.tcl layout/draw.tcl
+build/gds/%.gds: layout/%.tcl $(PROCEDURES)
 	@mkdir -p build/gds build/lef && rm -f $@ build/lef/$*.lef
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	@test -s $@ || (cat build/$*.magic.log; echo "make layout: $@ was not written" >&2; exit 1)

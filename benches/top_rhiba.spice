@@ -20,3 +20,5 @@ xcopy drain gate source bulk sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends rhiba_hv_trim
 .subckt rhiba_hv_bias vdd vss pd pd_b degen pbias pamp itest
 .ends rhiba_hv_bias
+.subckt rhiba_hv_amp vdd vss inp sense out comp pd pd_b pbias
+.ends rhiba_hv_amp

@@ -19,3 +19,5 @@ xcopy drain gate source bulk sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends rhiba_trim
 .subckt rhiba_bias vdd vss pd pd_b degen nbias itest
 .ends rhiba_bias
+.subckt rhiba_amp vdd vss inp sense out comp pd_b nbias
+.ends rhiba_amp

@@ -1,4 +1,5 @@
 source layout/draw.tcl
+source layout/draw_bias.tcl
 catch {random seed 1}
 open_cell rhiba_bias
 
