@@ -121,3 +121,149 @@ proc finish {name} {
     writeall force
     gds write ../../gds/$name.gds
 }
+
+# resistor string arrays
+
+# rppd units of one length in columns 5 um apart and rows 1 um apart, numbered from 0 and 1
+proc array_start {x y length} {
+    global array
+    set array(x) $x
+    set array(y) $y
+    set array(length) $length
+    set array(height) [expr {$length + 0.86}]
+    set array(rise) [expr {$array(height) + 1.0}]
+}
+
+proc column_x {column} {
+    expr {$::array(x) + 5.0 * $column}
+}
+
+proc row_y {row} {
+    expr {$::array(y) + $::array(rise) * ($row - 1)}
+}
+
+# centre of the contact of a unit's top or bottom head
+proc head_y {row end} {
+    if {$end eq "top"} {
+        return [expr {[row_y $row] + $::array(height) - 0.15}]
+    }
+    return [expr {[row_y $row] + 0.15}]
+}
+
+# metal1 over the whole contact of each head
+proc unit {name column row} {
+    global array
+    set x [column_x $column]
+    box values {*}[snap $x [row_y $row] $x [row_y $row]]
+    magic::gencell sg13g2::rppd $name w 4 l $array(length) bar 0 guard 0 vias 0
+    select clear
+    foreach end {top bottom} {
+        set y [head_y $row $end]
+        rect m1 [expr {$x + 0.02}] [expr {$y - 0.13}] [expr {$x + 3.98}] [expr {$y + 0.13}]
+    }
+}
+
+# the top of one unit to the bottom of the unit above it
+proc stack_up {column row} {
+    set x [column_x $column]
+    rect m1 [expr {$x + 0.02}] [expr {[head_y $row top] - 0.13}] [expr {$x + 3.98}] [expr {[head_y [expr {$row + 1}] bottom] + 0.13}]
+}
+
+# two side-by-side heads joined at the level of their contacts
+proc bridge {column row end} {
+    set y [head_y $row $end]
+    rect m1 [expr {[column_x $column] + 0.02}] [expr {$y - 0.13}] [expr {[column_x [expr {$column + 1}]] + 3.98}] [expr {$y + 0.13}]
+}
+
+# a dummy unit with its heads strapped over its body; a column of them is strapped from
+# y0 to y1, through the gaps and on to the substrate ties
+proc dummy_unit {name column row} {
+    unit $name $column $row
+    set x [column_x $column]
+    rect m1 [expr {$x + 1.5}] [head_y $row bottom] [expr {$x + 2.5}] [head_y $row top]
+}
+
+proc dummy_column {prefix column rows y0 y1} {
+    global dummies
+    foreach row $rows {
+        dummy_unit $prefix[incr dummies] $column $row
+    }
+    set x [column_x $column]
+    rect m1 [expr {$x + 1.5}] $y0 [expr {$x + 2.5}] $y1
+}
+
+# cuts of one via level in a row along x, at least two
+proc vias {level x0 x1 y} {
+    set count [expr {max(2, int(($x1 - $x0) / 0.5) + 1)}]
+    set step [expr {($x1 - $x0) / ($count - 1)}]
+    for {set k 0} {$k < $count} {incr k} {
+        via $level [expr {$x0 + $k * $step}] $y
+    }
+}
+
+# via1 from a head to a metal2 line that leaves it up or down to y, then runs along y to x
+proc lead {column row end y {x ""} {half 0.3}} {
+    set x0 [expr {[column_x $column] + 0.5}]
+    set x1 [expr {[column_x $column] + 3.5}]
+    set yh [head_y $row $end]
+    vias 1 $x0 $x1 $yh
+    rect m2 [expr {$x0 - 0.25}] [expr {min($yh, $y) - ($yh < $y ? 0.2 : $half)}] \
+        [expr {$x1 + 0.25}] [expr {max($yh, $y) + ($yh > $y ? 0.2 : $half)}]
+    if {$x ne ""} {
+        rect m2 [expr {min($x, $x0 - 0.25)}] [expr {$y - $half}] [expr {max($x, $x1 + 0.25)}] [expr {$y + $half}]
+    }
+}
+
+# a metal3 riser over a column from y down to a trunk, with via stacks on the heads it takes
+# (each head as row end) and on the trunk
+proc tap_riser {x half y_trunk heads} {
+    set top $y_trunk
+    foreach {row end} $heads {
+        set y [head_y $row $end]
+        set top [expr {max($top, $y)}]
+        foreach dx {-0.25 0.25} {
+            via 1 [expr {$x + $dx}] $y
+            via 2 [expr {$x + $dx}] $y
+        }
+        rect m2 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    }
+    rect m3 [expr {$x - $half}] [expr {$y_trunk - 0.15}] [expr {$x + $half}] [expr {$top + 0.2}]
+    for {set dx [expr {0.25 - $half}]} {$dx <= $half - 0.25 + 1e-6} {set dx [expr {$dx + 0.5}]} {
+        via 2 [expr {$x + $dx}] $y_trunk
+    }
+}
+
+# a switch with its gates contacted below and its strips leaving upward
+proc switch_device {name type x y args} {
+    global dev pitch
+    set params [dict create {*}$args]
+    set extra {topc 0 botc 1}
+    if {[dict get $params nf] > 1} {
+        lappend extra conn_gates 1
+    }
+    box values {*}[snap $x $y $x $y]
+    magic::gencell sg13g2::$type $name {*}$args {*}$extra viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    set dev($name) [box values]
+    set pitch($name) [expr {[dict get $params l] + 0.38}]
+    select clear
+}
+
+proc strip_x {name k} {
+    expr {[lindex $::dev($name) 0] + 0.15 + $k * $::pitch($name)}
+}
+
+# every other strip up to one trunk, starting with strip 0
+proc strips_up {name channel even odd} {
+    global dev pitch
+    lassign $dev($name) x0 y0 x1 y1
+    set count [expr {round(($x1 - $x0 - 0.3) / $pitch($name)) + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        drop [strip_x $name $k] [expr {$y1 - 0.44}] $channel [expr {$k % 2 ? $odd : $even}]
+    }
+}
+
+# the joined gates down to their trunk at x
+proc gate_down {name channel net x} {
+    drop $x [expr {[lindex $::dev($name) 1] + 0.2}] $channel $net
+}

@@ -106,13 +106,38 @@ xrz_seg0_2 zseg0 out vss rppd w=4u l=12.75u b=0 $ unit cell
 xrz_seg0_3 zseg0 out vss rppd w=4u l=12.75u b=0 $ unit cell
 xrz_seg0_4 zseg0 out vss rppd w=4u l=12.75u b=0 $ unit cell
 
-* dummy units at both ends of each of the three rows of the resistor array, shorted to vss
-xr_dummy1 vss vss vss rppd w=4u l=12.75u b=0 $ unit cell
-xr_dummy2 vss vss vss rppd w=4u l=12.75u b=0 $ unit cell
-xr_dummy3 vss vss vss rppd w=4u l=12.75u b=0 $ unit cell
-xr_dummy4 vss vss vss rppd w=4u l=12.75u b=0 $ unit cell
-xr_dummy5 vss vss vss rppd w=4u l=12.75u b=0 $ unit cell
-xr_dummy6 vss vss vss rppd w=4u l=12.75u b=0 $ unit cell
+* dummy units, every terminal on vss
+xr_dummy1 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy2 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy3 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy4 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy5 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy6 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy7 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy8 vss vss vss rppd w=4u l=12.75u b=0 $ row end
+xr_dummy9 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy10 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy11 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy12 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy13 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy14 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy15 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy16 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy17 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy18 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy19 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy20 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy21 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy22 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy23 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy24 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy25 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy26 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy27 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy28 vss vss vss rppd w=4u l=12.75u b=0 $ shield between the r and rz strings
+xr_dummy29 vss vss vss rppd w=4u l=12.75u b=0 $ spare place at the end of the r string
+xr_dummy30 vss vss vss rppd w=4u l=12.75u b=0 $ spare place at the end of the r string
+xr_dummy31 vss vss vss rppd w=4u l=12.75u b=0 $ spare place at the end of the r string
 
 * zero resistor switches
 * 5.3 times the width of the bias string switches: 4 for the quarter-size segments and 1.3
