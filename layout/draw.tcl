@@ -127,24 +127,26 @@ proc read_leaves {name leaves} {
     load $name
 }
 
-# each leaf is placed by its own origin; 270 turns it a quarter counterclockwise
+# each leaf is placed by its own origin; 270 turns it a quarter counterclockwise, h mirrors
+# it left to right
 proc place {cell name orientation x y} {
     global origin turned
     getcell $cell $orientation child 0 0 parent $x $y
     identify $name
     select clear
     set origin($name) [list $x $y]
-    set turned($name) [expr {$orientation == 270}]
+    set turned($name) $orientation
 }
 
 # a point of a leaf, given in the leaf's own coordinates, in the macro's
 proc at {name x y} {
     global origin turned
     lassign $origin($name) x0 y0
-    if {$turned($name)} {
-        return [list [expr {$x0 - $y}] [expr {$y0 + $x}]]
+    switch $turned($name) {
+        270 {return [list [expr {$x0 - $y}] [expr {$y0 + $x}]]}
+        h {return [list [expr {$x0 - $x}] [expr {$y0 + $y}]]}
+        default {return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]}
     }
-    return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
 }
 
 proc hbar {layer x0 x1 y half} {
