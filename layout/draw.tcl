@@ -285,3 +285,14 @@ proc hv_ntap {x0 y0 x1 y1} {
     rect hvnsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
     rect m1 $x0 $y0 $x1 $y1
 }
+
+# via arrays
+
+# one via level over a whole box, with both metals 0.06 um beyond it; Magic fills the box with
+# cuts, at the wider pitch of large arrays once both sides reach 1.42 um
+proc via_area {level x0 y0 x1 y1} {
+    foreach layer [list m$level m[expr {$level + 1}]] {
+        rect $layer [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
+    }
+    rect via$level $x0 $y0 $x1 $y1
+}

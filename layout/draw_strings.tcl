@@ -141,3 +141,29 @@ proc strips_up {name channel even odd} {
 proc gate_down {name channel net x} {
     drop $x [expr {[lindex $::dev($name) 1] + 0.2}] $channel $net
 }
+
+# strapped switches and plate taps
+
+# via arrays along the whole contacted length of one strip, from metal1 up to metal "top"
+proc strip_stack {name k top} {
+    lassign $::dev($name) x0 y0 x1 y1
+    set x [strip_x $name $k]
+    rect m1 [expr {$x - 0.15}] [expr {$y0 + 0.44}] [expr {$x + 0.15}] [expr {$y1 - 0.25}]
+    for {set level 1} {$level < $top} {incr level} {
+        via_area $level [expr {$x - 0.1}] [expr {$y0 + 0.5}] [expr {$x + 0.1}] [expr {$y1 - 0.31}]
+    }
+}
+
+# a metal1 plate over string heads, with via arrays over all of it up to metal3
+proc plate_tap {x0 y0 x1 y1} {
+    rect m1 $x0 $y0 $x1 $y1
+    foreach level {1 2} {
+        via_area $level [expr {$x0 + 0.08}] [expr {$y0 + 0.06}] [expr {$x1 - 0.08}] [expr {$y1 - 0.06}]
+    }
+}
+
+# the plate of the joint between a unit's top head and the bottom head of the unit above
+proc joint_tap {column row} {
+    set x [column_x $column]
+    plate_tap [expr {$x + 0.02}] [expr {[head_y $row top] - 0.13}] [expr {$x + 3.98}] [expr {[head_y [expr {$row + 1}] bottom] + 0.13}]
+}

@@ -112,11 +112,10 @@ pin vss m1 [expr {$right + 1.1}] 0.0 0.3
 
 # switches
 
-# trunks of the string switches, Rz to the left and R to the right
+# trunks of the Rz switches
 set y -3.6
-foreach zero {out zseg0 zseg1 zseg2 zseg3} bias {vss seg0 seg1 seg2 seg3} {
-    set track(zero,$zero) $y
-    set track(bias,$bias) $y
+foreach net {out zseg0 zseg1 zseg2 zseg3} {
+    set track(zero,$net) $y
     set y [expr {$y - 0.7}]
 }
 
@@ -128,10 +127,6 @@ foreach {channel net x half heads} {
     zero zseg2 83.0 0.5 {4 top}
     zero zseg1 86.0 0.5 {4 bottom 1 bottom}
     zero zseg0 88.0 0.5 {3 bottom 1 top}
-    bias seg3 102.0 1.0 {2 top}
-    bias seg2 112.0 1.0 {2 top}
-    bias seg1 117.0 1.0 {3 bottom}
-    bias seg0 122.0 1.0 {1 bottom}
 } {
     tap_riser $x $half $track($channel,$net) $heads
     tap $channel $net [expr {$x - $half + 0.25}]
@@ -149,20 +144,58 @@ foreach {name x nf even odd} {
     switch_device $name sg13_hv_nmos $x $y_switch w 6.265 l 0.45 nf $nf
     strips_up $name zero $even $odd
 }
-foreach {name x w nf even odd} {
-    xmn_sw3 98.0 3.55 1 seg3 seg2
-    xmn_sw2 101.0 7.1 1 seg2 seg1
-    xmn_sw1 104.0 7.1 2 seg1 seg0
-    xmn_sw0 108.0 7.1 4 seg0 vss
+
+# Each R switch sits under the column of its upper node, whose metal3 riser comes down over
+# it and takes the even strips through via arrays along them. The odd strips go up on metal2
+# to a bar that runs to the next node's column, each bar below the one that lands in its own
+# column, so that the bars never cross.
+foreach {name column w nf next bar_low bar_high} {
+    xmn_sw3 20 3.55 1 22 -2.6 -0.8
+    xmn_sw2 22 7.1 1 23 -4.6 -3.0
+    xmn_sw1 23 7.1 2 24 -6.6 -5.0
+    xmn_sw0 24 7.1 4 25 -8.3 -7.0
 } {
+    set x [expr {[column_x $column] + 2.0 - (0.3 + 0.83 * $nf) / 2.0}]
     switch_device $name sg13_hv_nmos $x $y_switch w $w l 0.45 nf $nf
-    strips_up $name bias $even $odd
+    lassign $dev($name) x0 y0 x1 y1
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            strip_stack $name $k 3
+        } else {
+            strip_stack $name $k 2
+            set x_strip [strip_x $name $k]
+            rect m2 [expr {$x_strip - 0.16}] [expr {$y0 + 0.44}] [expr {$x_strip + 0.16}] [expr {$y1 + 0.1}]
+        }
+    }
+    set x_start [expr {[column_x $column] + 0.1}]
+    set x_end [expr {[column_x $next] + 3.9}]
+    rect m2 $x_start [expr {$y1 + 0.05}] [expr {$x_start + 3.8}] $bar_high
+    rect m2 $x_start $bar_low $x_end $bar_high
+    via_area 2 [expr {[column_x $next] + 0.2}] [expr {$bar_low + 0.06}] [expr {$x_end - 0.1}] [expr {$bar_high - 0.06}]
+    set foot($column) [expr {$y0 + 0.38}]
 }
 
-# the R switches' source trunk up to the tie row
-lassign $taps(bias,vss) x_vss
-rect m2 [expr {$x_vss - 0.25}] $track(bias,vss) [expr {$x_vss + 1.75}] [expr {[lindex $tie_low 1] - 0.1}]
-vias 1 $x_vss [expr {$x_vss + 1.5}] [expr {[lindex $tie_low 1] - 0.3}]
+# node taps: via arrays over the joints and plates, metal3 risers down to the switches, and
+# metal2 beside them down to the bar of the same node
+foreach {column row} {20 2 22 2 23 2} {
+    joint_tap $column $row
+}
+rect m1 [expr {[column_x 23] + 0.02}] -1.6 [expr {[column_x 24] + 3.98}] [expr {[row_y 1] + 0.28}]
+plate_tap [expr {[column_x 24] + 0.02}] -1.6 [expr {[column_x 24] + 3.98}] [expr {[row_y 1] + 0.28}]
+rect m1 [expr {[column_x 24] + 0.02}] [expr {[head_y 1 top] - 0.13}] [expr {[column_x 25] + 3.98}] [expr {[head_y 2 bottom] + 0.13}]
+plate_tap [expr {[column_x 24] + 0.02}] [expr {[head_y 1 top] - 0.13}] [expr {[column_x 25] + 3.98}] [expr {[head_y 2 bottom] + 0.13}]
+foreach {column m3_top m2_bottom} [list \
+    20 [expr {[head_y 3 bottom] + 0.13}] -0.2 \
+    22 [expr {[head_y 3 bottom] + 0.13}] -0.8 \
+    23 [expr {[head_y 3 bottom] + 0.13}] -3.0 \
+    24 [expr {[row_y 1] + 0.28}] -5.0 \
+    25 [expr {[head_y 2 bottom] + 0.13}] -8.3] {
+    set x [column_x $column]
+    set m3_bottom [expr {[info exists foot($column)] ? $foot($column) : -8.3}]
+    rect m3 [expr {$x + 0.1}] $m3_bottom [expr {$x + 3.9}] $m3_top
+    rect m2 [expr {$x + 0.1}] $m2_bottom [expr {$x + 3.9}] $m3_top
+}
+via_area 2 [expr {[column_x 20] + 0.2}] -0.14 [expr {[column_x 20] + 3.8}] 1.5
 
 # out continues on metal3 to the lower edge
 set y_edge -25.6
