@@ -288,7 +288,7 @@ proc hv_ntap {x0 y0 x1 y1} {
 
 # via arrays
 
-# one via level over a whole box, with both metals 0.06 um beyond it; Magic fills the box with
+# one via level over a whole box, with both metals 0.06 um beyond it. Magic fills the box with
 # cuts, at the wider pitch of large arrays once both sides reach 1.42 um
 proc via_area {level x0 y0 x1 y1} {
     foreach layer [list m$level m[expr {$level + 1}]] {

@@ -142,7 +142,7 @@ proc gate_down {name channel net x} {
     drop $x [expr {[lindex $::dev($name) 1] + 0.2}] $channel $net
 }
 
-# strapped switches and plate taps
+# strapped switches, drops and taps with via arrays
 
 # via arrays along the whole contacted length of one strip, from metal1 up to metal "top"
 proc strip_stack {name k top} {
@@ -166,4 +166,36 @@ proc plate_tap {x0 y0 x1 y1} {
 proc joint_tap {column row} {
     set x [column_x $column]
     plate_tap [expr {$x + 0.02}] [expr {[head_y $row top] - 0.13}] [expr {$x + 3.98}] [expr {[head_y [expr {$row + 1}] bottom] + 0.13}]
+}
+
+# metal1 from a strip to a trunk drawn 2 * half tall, with a via array over the trunk
+proc drop_array {x from channel net half} {
+    global track
+    set y $track($channel,$net)
+    rect m1 [expr {$x - 0.16}] [expr {min($from, $y - $half)}] [expr {$x + 0.16}] [expr {max($from, $y + $half)}]
+    via_area 1 [expr {$x - 0.1}] [expr {$y - $half + 0.06}] [expr {$x + 0.1}] [expr {$y + $half - 0.06}]
+    tap $channel $net $x
+}
+
+proc strips_up_array {name channel even odd half} {
+    global dev pitch
+    lassign $dev($name) x0 y0 x1 y1
+    set count [expr {round(($x1 - $x0 - 0.3) / $pitch($name)) + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        drop_array [strip_x $name $k] [expr {$y1 - 0.44}] $channel [expr {$k % 2 ? $odd : $even}] $half
+    }
+}
+
+# a metal3 riser from x0 to x1 down to a trunk 2 * half tall, with via arrays over each metal1
+# plate it takes (y0 y1 pairs) and over the trunk
+proc riser_tap {x0 x1 y_trunk half plates} {
+    set top $y_trunk
+    foreach {y0 y1} $plates {
+        set top [expr {max($top, $y1)}]
+        foreach level {1 2} {
+            via_area $level [expr {$x0 + 0.1}] [expr {$y0 + 0.06}] [expr {$x1 - 0.1}] [expr {$y1 - 0.06}]
+        }
+    }
+    rect m3 $x0 [expr {$y_trunk - $half}] $x1 $top
+    via_area 2 [expr {$x0 + 0.1}] [expr {$y_trunk - $half + 0.06}] [expr {$x1 - 0.1}] [expr {$y_trunk + $half - 0.06}]
 }

@@ -112,25 +112,41 @@ pin vss m1 [expr {$right + 1.1}] 0.0 0.3
 
 # switches
 
-# trunks of the Rz switches
-set y -3.6
+# trunks of the Rz switches, drawn tall enough for two cuts under each drop
+set y -3.75
 foreach net {out zseg0 zseg1 zseg2 zseg3} {
     set track(zero,$net) $y
-    set y [expr {$y - 0.7}]
+    set half_width(zero,$net) 0.425
+    set y [expr {$y - 1.15}]
 }
 
-# taps from the strings down to their trunks
-foreach {channel net x half heads} {
-    zero zseg0 71.0 0.5 {1 bottom 2 top 4 top}
-    zero out 73.0 0.7 {1 top 3 top}
-    zero zseg3 81.0 0.5 {2 top}
-    zero zseg2 83.0 0.5 {4 top}
-    zero zseg1 86.0 0.5 {4 bottom 1 bottom}
-    zero zseg0 88.0 0.5 {3 bottom 1 top}
-} {
-    tap_riser $x $half $track($channel,$net) $heads
-    tap $channel $net [expr {$x - $half + 0.25}]
-    tap $channel $net [expr {$x + $half - 0.25}]
+# plates of the Rz nodes: the joints, and the lone heads drawn out into the gaps beside them
+proc joint_span {column row} {
+    list [expr {[head_y $row top] - 0.13}] [expr {[head_y [expr {$row + 1}] bottom] + 0.13}]
+}
+set low_plate {-0.9 0.28}
+set high_plate [list [expr {[head_y 4 top] - 0.13}] 57.9]
+foreach column {14 17} {
+    rect m1 [expr {[column_x $column] + 0.02}] -0.9 [expr {[column_x $column] + 3.98}] 0.28
+}
+foreach column {14 16} {
+    rect m1 [expr {[column_x $column] + 0.02}] [lindex $high_plate 0] [expr {[column_x $column] + 3.98}] [lindex $high_plate 1]
+}
+set x [column_x 17]
+rect m1 [expr {$x + 0.02}] 28.6 [expr {$x + 3.98}] [expr {[head_y 3 bottom] + 0.13}]
+rect m1 [expr {$x + 0.02}] [expr {[head_y 1 top] - 0.13}] [expr {$x + 3.98}] 14.2
+
+# risers from the Rz nodes down to their trunks, two to a column
+foreach {net x0 x1 plates} [list \
+    zseg0 70.1 71.7 [concat $low_plate [joint_span 14 2] $high_plate] \
+    out 72.0 74.0 [concat [joint_span 14 1] [joint_span 14 3]] \
+    zseg3 80.1 81.8 [joint_span 16 2] \
+    zseg2 82.1 83.9 $high_plate \
+    zseg1 85.1 86.8 [concat $low_plate [joint_span 17 3]] \
+    zseg0 87.1 88.9 [list 28.6 [expr {[head_y 3 bottom] + 0.13}] [expr {[head_y 1 top] - 0.13}] 14.2]] {
+    riser_tap $x0 $x1 $track(zero,$net) 0.425 $plates
+    tap zero $net [expr {$x0 + 0.25}]
+    tap zero $net [expr {$x1 - 0.25}]
 }
 
 # string switches, each conducting with its gate on bit at vdd
@@ -142,7 +158,7 @@ foreach {name x nf even odd} {
     xmn_zsw3 89.5 3 zseg2 zseg3
 } {
     switch_device $name sg13_hv_nmos $x $y_switch w 6.265 l 0.45 nf $nf
-    strips_up $name zero $even $odd
+    strips_up_array $name zero $even $odd 0.425
 }
 
 # Each R switch sits under the column of its upper node, whose metal3 riser comes down over
@@ -182,7 +198,6 @@ foreach {column row} {20 2 22 2 23 2} {
 }
 rect m1 [expr {[column_x 23] + 0.02}] -1.6 [expr {[column_x 24] + 3.98}] [expr {[row_y 1] + 0.28}]
 plate_tap [expr {[column_x 24] + 0.02}] -1.6 [expr {[column_x 24] + 3.98}] [expr {[row_y 1] + 0.28}]
-rect m1 [expr {[column_x 24] + 0.02}] [expr {[head_y 1 top] - 0.13}] [expr {[column_x 25] + 3.98}] [expr {[head_y 2 bottom] + 0.13}]
 plate_tap [expr {[column_x 24] + 0.02}] [expr {[head_y 1 top] - 0.13}] [expr {[column_x 25] + 3.98}] [expr {[head_y 2 bottom] + 0.13}]
 foreach {column m3_top m2_bottom} [list \
     20 [expr {[head_y 3 bottom] + 0.13}] -0.2 \
@@ -195,6 +210,8 @@ foreach {column m3_top m2_bottom} [list \
     rect m3 [expr {$x + 0.1}] $m3_bottom [expr {$x + 3.9}] $m3_top
     rect m2 [expr {$x + 0.1}] $m2_bottom [expr {$x + 3.9}] $m3_top
 }
+
+# seg3's metal2 stops above the seg2 bar, so it rejoins its riser there
 via_area 2 [expr {[column_x 20] + 0.2}] -0.14 [expr {[column_x 20] + 3.8}] 1.5
 
 # out continues on metal3 to the lower edge
