@@ -107,10 +107,12 @@ proc tap_riser {x half y_trunk heads} {
     }
 }
 
-# a switch with its gates contacted below and its strips leaving upward
+# a switch with its gates contacted below and its strips leaving upward; a pmos from the
+# generator has its n-well 0.31 um beyond its active area on either side
 proc switch_device {name type x y args} {
-    global dev pitch
+    global dev pitch margin
     set params [dict create {*}$args]
+    set margin($name) [expr {[string match *pmos $type] ? 0.31 : 0.0}]
     set extra {topc 0 botc 1}
     if {[dict get $params nf] > 1} {
         lappend extra conn_gates 1
@@ -124,14 +126,14 @@ proc switch_device {name type x y args} {
 }
 
 proc strip_x {name k} {
-    expr {[lindex $::dev($name) 0] + 0.15 + $k * $::pitch($name)}
+    expr {[lindex $::dev($name) 0] + $::margin($name) + 0.15 + $k * $::pitch($name)}
 }
 
 # every other strip up to one trunk, starting with strip 0
 proc strips_up {name channel even odd} {
-    global dev pitch
+    global dev pitch margin
     lassign $dev($name) x0 y0 x1 y1
-    set count [expr {round(($x1 - $x0 - 0.3) / $pitch($name)) + 1}]
+    set count [expr {round(($x1 - $x0 - 2 * $margin($name) - 0.3) / $pitch($name)) + 1}]
     for {set k 0} {$k < $count} {incr k} {
         drop [strip_x $name $k] [expr {$y1 - 0.44}] $channel [expr {$k % 2 ? $odd : $even}]
     }
@@ -140,4 +142,15 @@ proc strips_up {name channel even odd} {
 # the joined gates down to their trunk at x
 proc gate_down {name channel net x} {
     drop $x [expr {[lindex $::dev($name) 1] + 0.2}] $channel $net
+}
+
+# a device from the generator with its bounding box centred on x y
+proc centred {type name x y args} {
+    box values {*}[snap $x $y $x $y]
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move e [expr {$x - ($x0 + $x1) / 2.0}]
+    move n [expr {$y - ($y0 + $y1) / 2.0}]
+    select clear
 }

@@ -97,7 +97,7 @@ name comp m5 $x_comp [expr {($ty + $ay) / 2}]
 
 # out, 2 um wide: from the rz string's end along the trim block's middle tie row and its
 # left tie column, then over the amplifier to the end of its out trunk
-lassign [at xtrim 52.0 -3.5] tx ty
+lassign [at xtrim 102.0 -3.5] tx ty
 set x_row [lindex [at xtrim 0 -4.7] 0]
 set y_column [lindex [at xtrim -5.8 0] 1]
 lassign [at xamp 77.4 74.06] ax ay

@@ -1,368 +1,280 @@
-# run from the project root; Magic writes rppd without EXTBlock, which
-# layout/extblock.py then adds to build/gds/rhiba_trim.gds
-
-file mkdir build/mag/rhiba_trim build/gds
-cd build/mag/rhiba_trim
-foreach old [glob -nocomplain *.mag] {file delete $old}
-load rhiba_trim -silent
-units microns
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# vias are drawn 0.06 inside the overlap so that both metals enclose the cuts
-proc via {layers x1 y1 x2 y2} {
-    foreach layer $layers {
-        rect $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    }
-}
-
-proc tie {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    sg13g2::subconn_draw
-}
-
-# each device is generated away from the layout and then moved into place
-proc device {type name cx cy args} {
-    box values -1000um -1000um -1000um -1000um
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1 + $x2) / 2.0}]
-    set dy [expr {$cy - ($y1 + $y2) / 2.0}]
-    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um
-    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um
-    select clear
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+source layout/draw.tcl
+source layout/draw_strings.tcl
+catch {random seed 1}
+open_cell rhiba_trim
 
 # resistor array
-# unit slot p has its left edge at 5p; slots 0 and 27 are dummies
-set pitch 5.0
-set rppd {w 4 l 7.85 bar 0 guard 0 vias 0}
-set top(R) {9.3 10.3}
-set top(Z) {10.9 12.3}
-set bottom(R) {-1.6 -0.6}
-set bottom(Z) {-3.6 -2.2}
 
-# units in string order: name, node toward degen or comp, node toward vss or out
-set units(R) {}
-set previous degen
-for {set i 1} {$i <= 38} {incr i} {
-    set node [expr {$i == 38 ? "seg3" : "base$i"}]
-    lappend units(R) [list xr_base$i $previous $node]
-    set previous $node
-}
-foreach {segment count next} {seg3 8 seg2 seg2 4 seg1 seg1 2 seg0 seg0 1 vss} {
-    for {set i 1} {$i <= $count} {incr i} {
-        set node [expr {$i == $count ? $next : "${segment}_$i"}]
-        lappend units(R) [list xr_${segment}_$i $previous $node]
-        set previous $node
-    }
-}
-set units(Z) {}
-foreach {group count from to} {
-    base1 1 comp zbase1  base2 1 zbase1 zbase2  base3 1 zbase2 zbase3  base4 1 zbase3 zbase4
-    half 2 zbase4 zbase5  quarter 4 zbase5 zseg3  seg3 1 zseg3 zseg2  seg2 2 zseg2 zseg1
-    seg1 4 zseg1 zseg0  seg0 8 zseg0 out
-} {
-    for {set i 1} {$i <= $count} {incr i} {
-        set name [expr {[string match base* $group] ? "xrz_$group" : "xrz_${group}_$i"}]
-        lappend units(Z) [list $name $from $to]
-    }
-}
+# columns left to right: D R R R R D Z Z Z Z D R R R R R R D Z Z Z D D R R R R D, four rows.
+# Each string keeps its links inside its own columns. The R string crosses the Rz bands on
+# metal2 above the array, and comp is the only Rz line below it. The two Rz bands meet only
+# through the zseg1 trunk of the switches.
+array_start 0 0 7.85
+set top [expr {[row_y 4] + $array(height)}]
+set bottom_line -1.5
+set top_line [expr {$top + 2.0}]
+set tie_low {-5.2 -4.2}
+set tie_high {46.0 47.0}
+set right 146.0
 
-# rows: base y, direction, Rz slots, first R and Rz unit, side of the first nodes
-# every row starts at the link from the row above, so Rz groups never split
-set rows {
-    {33.0  1 {1 3 6 9 11 14 16 19 22 24} 0 0 bottom}
-    {16.5 -1 {1 5 9 12 16 20 24} 16 10 top}
-    {0.0   1 {1 4 8 11 14 17 21 24} 35 17 top}
+# bias resistor: base1 to base16 in columns 1 to 4, base17 to base37 in columns 11 to 16,
+# and base38 with the switched segments in columns 23 to 26, down and up from degen
+set names {}
+for {set i 1} {$i <= 38} {incr i} {lappend names xr_base$i}
+foreach {segment count} {seg3 8 seg2 4 seg1 2 seg0 1} {
+    for {set i 1} {$i <= $count} {incr i} {lappend names xr_${segment}_$i}
 }
-
-proc other {side} {
-    return [expr {$side eq "top" ? "bottom" : "top"}]
-}
-
-set row 0
-foreach spec $rows {
-    lassign $spec yb direction zslots firstR firstZ firstside
-    incr row
-    set slots(Z) {}
-    set slots(R) {}
-    for {set a 0} {$a < 26} {incr a} {
-        lappend slots([expr {$a in $zslots ? "Z" : "R"}]) [expr {$a + 1}]
-    }
-    foreach string {R Z} {
-        if {$direction < 0} {set slots($string) [lreverse $slots($string)]}
-        set first [expr {$string eq "R" ? $firstR : $firstZ}]
-        set count [llength $slots($string)]
-        set side [dict create [lindex $units($string) $first 1] $firstside]
-        foreach p $slots($string) unit [lrange $units($string) $first [expr {$first + $count - 1}]] {
-            lassign $unit name from to
-            set x [expr {$p * $pitch}]
-            device rppd $name [expr {$x + 2.0}] [expr {$yb + 4.355}] {*}$rppd
-            set fromside [dict get $side $from]
-            dict set side $to [other $fromside]
-            foreach node [list $from $to] end [list $fromside [other $fromside]] {
-                if {$end eq "top"} {
-                    lassign $top($string) lo hi
-                    set lo [expr {$yb + $lo}]
-                    set hi [expr {$yb + $hi}]
-                    rect metal1 [expr {$x + 1}] [expr {$yb + 8.48}] [expr {$x + 3}] $hi
-                } else {
-                    lassign $bottom($string) lo hi
-                    set lo [expr {$yb + $lo}]
-                    set hi [expr {$yb + $hi}]
-                    rect metal1 [expr {$x + 1}] $lo [expr {$x + 3}] [expr {$yb + 0.23}]
-                }
-                via via1 [expr {$x + 1}] $lo [expr {$x + 3}] $hi
-                set key $row,$node
-                if {[info exists track($key)]} {
-                    lassign $track($key) s l h x1 x2
-                    set track($key) [list $s $l $h [expr {min($x1, $x + 1)}] [expr {max($x2, $x + 3)}]]
-                } else {
-                    set track($key) [list $string $lo $hi [expr {$x + 1}] [expr {$x + 3}]]
-                }
-            }
+set places {}
+foreach {first last} {1 4 11 15 23 26} {
+    for {set column $first} {$column <= $last} {incr column} {
+        set down [expr {($column - $first) % 2 == 0}]
+        foreach row [expr {$down ? {4 3 2 1} : {1 2 3 4}}] {
+            lappend places [list $column $row]
         }
     }
+    if {$last == 15} {
+        lappend places {16 1}
+    }
+}
+set previous ""
+foreach name $names place $places {
+    lassign $place column row
+    unit $name $column $row
+    if {$previous ne ""} {
+        lassign $previous last_column last_row
+        if {$last_column == $column} {
+            stack_up $column [expr {min($row, $last_row)}]
+        } elseif {$column == $last_column + 1} {
+            bridge $last_column $row [expr {$row == 4 ? "top" : "bottom"}]
+        } else {
+            lead $last_column $last_row top $top_line [expr {[column_x $column] + 2.0}]
+            lead $column 4 top $top_line
+        }
+    }
+    set previous $place
+}
+lead 1 4 top 31.9 -9.0
+pin degen m2 -8.5 31.9 0.25
 
-    # dummies, shorted and tied to the ring
-    foreach p {0 27} ring {-5.5 145.0} {
-        set x [expr {$p * $pitch}]
-        device rppd xr_dummy_${row}_$p [expr {$x + 2.0}] [expr {$yb + 4.355}] {*}$rppd
-        rect metal1 [expr {$x + 1.5}] [expr {$yb + 0.07}] [expr {$x + 2.5}] [expr {$yb + 8.64}]
-        rect metal1 [expr {min($ring, $x + 2)}] [expr {$yb + 4.0}] [expr {max($ring, $x + 2)}] [expr {$yb + 5.0}]
+# the foot of the R string onto the dummy column beside it
+bridge 26 4 top
+
+# zero resistor, first band: base units up column 6 from comp, the halves, the quarters and
+# seg3 beside them, and the seg2 pair in column 8
+foreach {name column row} {
+    xrz_base1 6 1  xrz_base2 6 2  xrz_base3 6 3  xrz_base4 6 4
+    xrz_half1 7 4  xrz_half2 8 4
+    xrz_quarter1 7 3  xrz_quarter2 8 3  xrz_quarter3 9 3  xrz_quarter4 9 4
+    xrz_seg3_1 7 2  xrz_seg2_1 8 2  xrz_seg2_2 8 1
+} {
+    unit $name $column $row
+}
+foreach row {1 2 3} {
+    stack_up 6 $row
+}
+bridge 6 4 top
+bridge 7 4 top
+bridge 7 4 bottom
+stack_up 7 3
+stack_up 8 3
+stack_up 9 3
+bridge 8 3 top
+bridge 7 3 bottom
+bridge 8 3 bottom
+stack_up 7 2
+bridge 7 2 bottom
+stack_up 8 1
+
+# comp leaves below the array and rises beside its left end
+lead 6 1 bottom $bottom_line -3.75 0.25
+rect m2 -3.75 [expr {$bottom_line - 0.25}] -3.25 30.35
+pin comp m2 -3.5 30.1 0.25
+
+# second band: seg1 in column 18 and seg0 in columns 19 and 20, every column stacked, so
+# that zseg0 takes the same heads in all three and zseg1 and out alternate with it
+foreach name {xrz_seg1_1 xrz_seg1_2 xrz_seg1_3 xrz_seg1_4} row {1 2 3 4} {
+    unit $name 18 $row
+}
+set k 0
+foreach column {19 20} {
+    foreach row {1 2 3 4} {
+        unit xrz_seg0_[incr k] $column $row
+    }
+}
+foreach column {18 19 20} {
+    foreach row {1 2 3} {
+        stack_up $column $row
+    }
+}
+foreach {row end} {1 bottom 2 top 4 top} {
+    bridge 18 $row $end
+    bridge 19 $row $end
+}
+bridge 19 1 top
+bridge 19 3 top
+
+# dummies: the row ends, the shields on both sides of each band, and the spare places in
+# the first band and at the end of base37
+foreach column {0 5 10 17 21 22 27} {
+    dummy_column xr_dummy $column {1 2 3 4} [lindex $tie_low 1] [lindex $tie_high 0]
+}
+dummy_column xr_dummy 7 1 [lindex $tie_low 1] [head_y 1 top]
+dummy_column xr_dummy 9 {1 2} [lindex $tie_low 1] [head_y 2 top]
+dummy_column xr_dummy 16 {2 3 4} [head_y 2 bottom] [lindex $tie_high 0]
+
+# substrate ties around the array and between the array and the switches
+ptap -6.5 -32.2 -5.5 47.0
+ptap 145.0 -32.2 146.0 47.0
+ptap -6.5 [lindex $tie_high 0] 146.0 [lindex $tie_high 1]
+ptap -6.5 [lindex $tie_low 0] 146.0 [lindex $tie_low 1]
+ptap -6.5 -32.2 146.0 -31.2
+pin vss m1 -6.0 46.5 0.5
+
+# switches
+
+# both strings' trunks on the same three tracks, Rz over the pmos on the left and R over
+# the nmos on the right
+set y_tracks {-7.9 -8.6 -9.3}
+foreach {channel nets} {
+    zero {{zseg3 out} {zseg2 zseg0} zseg1}
+    bias {{seg3 seg0} {seg2 vss} seg1}
+} {
+    foreach y $y_tracks group $nets {
+        foreach net $group {
+            set track($channel,$net) $y
+        }
     }
 }
 
-# links between rows, at the row ends
-# row 1 to 2 on the right, row 2 to 3 on the left
-set links {
-    R 2,base16 1,base16 140.0 141.4
-    Z 2,zseg3 1,zseg3 142.0 143.4
-    R 3,base35 2,base35 -2.4 -1.0
-    Z 3,zseg0 2,zseg0 -4.4 -3.0
+# taps from the strings down to their trunks
+foreach {channel net x half heads} {
+    zero zseg2 36.0 0.5 {2 bottom}
+    zero zseg1 41.0 0.5 {2 top 1 bottom}
+    zero zseg3 46.0 0.5 {3 bottom 4 top}
+    zero zseg1 91.0 0.5 {1 top 3 top}
+    zero zseg0 96.0 0.5 {1 bottom 2 top 4 top}
+    zero out 102.0 1.0 {1 top 3 top}
+    bias seg3 117.0 0.5 {3 top}
+    bias seg2 127.0 0.5 {3 top}
+    bias seg1 131.0 0.5 {1 top}
+    bias seg0 133.0 0.5 {3 top}
+} {
+    tap_riser $x $half $track($channel,$net) $heads
+    tap $channel $net [expr {$x - $half + 0.25}]
+    tap $channel $net [expr {$x + $half - 0.25}]
 }
-foreach {string lower upper x1 x2} $links {
-    lassign $track($lower) s lowlo lowhi a b
-    set track($lower) [list $s $lowlo $lowhi [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
-    lassign $track($upper) s uplo uphi a b
-    set track($upper) [list $s $uplo $uphi [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
-    rect metal3 $x1 $lowlo $x2 $uphi
-    via via2 $x1 $lowlo $x2 $lowhi
-    via via2 $x1 $uplo $x2 $uphi
-}
 
-# port ends and the R string's foot on the ring
-lassign $track(1,degen) s lo hi a b
-set track(1,degen) [list $s $lo $hi -9.0 $b]
-lassign $track(1,comp) s lo hi a b
-set track(1,comp) [list $s $lo $hi -9.0 $b]
-lassign $track(3,vss) s lo hi a b
-set track(3,vss) [list $s $lo $hi $a 146.0]
-via via1 145.0 $lo 146.0 $hi
-
-foreach key [array names track] {
-    lassign $track($key) string lo hi x1 x2
-    rect metal2 $x1 $lo $x2 $hi
-}
-lassign $track(1,degen) s lo hi
-pin degen metal2 -9.0 $lo -8.0 $hi
-lassign $track(1,comp) s lo hi
-pin comp metal2 -9.0 $lo -8.0 $hi
-
-# substrate ring, with a bar between the array and the switches
-tie -6.5 -32.2 -5.5 47.0
-tie 145.0 -32.2 146.0 47.0
-tie -6.5 46.0 146.0 47.0
-tie -6.5 -5.2 146.0 -4.2
-tie -6.5 -32.2 146.0 -31.2
-pin vss metal1 -6.5 46.0 -5.5 47.0
-
-# n-well and its tie
-rect nwell -1.5 -15.0 139.0 -5.9
-rect nsd -0.5 -7.6 137.5 -6.4
-rect nsc 0.0 -7.3 137.0 -6.7
-rect metal1 0.0 -7.4 137.0 -6.6
-pin vdd metal1 0.0 -7.4 1.0 -6.6
-
-# Rz switches, 40 fingers each, drains on the upper rail and sources on the lower
-set yp -11.5
-set pmos {w 5 l 0.13 nf 40 conn_gates 1}
-set upper {-11.3 -9.3}
-set lower {-13.7 -11.7}
-foreach name {xmp_sw0 xmp_sw1 xmp_sw2 xmp_sw3} left {45.7 68.02 90.34 112.66} {
-    device sg13_lv_pmos $name [expr {$left + 10.66}] $yp {*}$pmos
-    for {set k 0} {$k <= 40} {incr k} {
-        set sx [expr {$left + 0.46 + 0.51 * $k}]
-        lassign [expr {$k % 2 ? $lower : $upper}] lo hi
-        rect via2 [expr {$sx - 0.1}] [expr {$lo + 0.06}] [expr {$sx + 0.1}] [expr {$hi - 0.06}]
+# out continues on metal4 below the array, where the macro takes it up
+set y_out -3.5
+foreach dx {-0.5 0.5} {
+    foreach dy {-0.5 0.5} {
+        via 3 [expr {102.0 + $dx}] [expr {$y_out + $dy}]
     }
 }
-foreach {x1 x2 rail} {
-    45.7 67.02 upper  68.02 111.66 upper  112.66 133.98 upper
-    45.7 89.34 lower  90.34 133.98 lower
+rect m4 100.8 [expr {$y_out - 1.2}] 103.2 [expr {$y_out + 1.2}]
+pin out m4 102.0 $y_out 0.5
+
+# string switches, each pmos conducting with bit_b low and each nmos with bit high
+set y_switch -15.38
+set x 27.0
+foreach {name even odd} {
+    xmp_sw3 zseg3 zseg2
+    xmp_sw2 zseg2 zseg1
+    xmp_sw1 zseg0 zseg1
+    xmp_sw0 out zseg0
 } {
-    lassign [set $rail] lo hi
-    rect metal3 $x1 $lo $x2 $hi
+    switch_device $name sg13_lv_pmos $x $y_switch w 5 l 0.13 nf 40
+    strips_up $name zero $even $odd
+    set x [expr {$x + 21.82}]
+}
+set x_well [expr {$x + 0.5}]
+
+# the nmos level with the tops of the pmos
+set y_top [expr {$y_switch + 5.68}]
+foreach {name x w nf even odd} {
+    xmn_sw3 117.0 2 1 seg3 seg2
+    xmn_sw2 121.0 4 1 seg2 seg1
+    xmn_sw1 128.0 4 2 seg1 seg0
+    xmn_sw0 135.0 4 4 vss seg0
+} {
+    switch_device $name sg13_lv_nmos $x [expr {$y_top - $w - 0.55}] w $w l 0.13 nf $nf
+    strips_up $name bias $even $odd
 }
 
-# R switches, on rails of their own
-set yn -28.0
-set nupper {-27.88 -27.18}
-set nlower {-28.82 -28.12}
-foreach {name cx params} {
-    xmn_sw3 40.4 {w 2 l 0.13 nf 1 viagate 0}
-    xmn_sw2 94.4 {w 4 l 0.13 nf 1 viagate 0}
-    xmn_sw1 118.66 {w 4 l 0.13 nf 2 conn_gates 1 viagate 0}
-    xmn_sw0 135.17 {w 4 l 0.13 nf 4 conn_gates 1 viagate 0}
-} {
-    device sg13_lv_nmos $name $cx $yn {*}$params
-    set nf [dict get $params nf]
-    # single-finger bottom gate pads are unused and grown to the minimum area
-    if {$nf == 1} {
-        set pad [expr {$yn - [dict get $params w] / 2.0 - 0.115}]
-        rect metal1 [expr {$cx - 0.215}] [expr {$pad - 0.3}] [expr {$cx + 0.215}] $pad
-    }
-    for {set k 0} {$k <= $nf} {incr k} {
-        set sx [expr {$cx + 0.51 * ($k - $nf / 2.0)}]
-        lassign [expr {$k % 2 ? $nlower : $nupper}] lo hi
-        rect via2 [expr {$sx - 0.1}] [expr {$lo + 0.05}] [expr {$sx + 0.1}] [expr {$hi - 0.05}]
-    }
-}
-foreach {x1 x2 rail} {
-    25.5 41.1 nupper  93.7 119.6 nupper  133.7 146.0 nupper
-    39.7 95.1 nlower  117.7 136.6 nlower
-} {
-    lassign [set $rail] lo hi
-    rect metal3 $x1 $lo $x2 $hi
-}
-# sw0 source rail to the ring
-rect metal2 145.0 -27.88 146.0 -27.18
-via {via1 via2} 145.0 -27.88 146.0 -27.18
+# the source trunk of sw0 onto the right tie column
+tap bias vss 145.5
+via 1 145.5 $track(bias,vss)
 
-# taps from the strings down to the switch rails, on metal4
-foreach {key x lo hi} {
-    3,seg3 27.0 -27.88 -27.18
-    3,seg2 84.5 -28.82 -28.12
-    3,seg1 112.0 -27.88 -27.18
-    3,seg0 127.0 -28.82 -28.12
-    3,out 52.0 -11.3 -9.3
-    3,zseg0 62.0 -13.7 -11.7
-    2,zseg1 72.0 -11.3 -9.3
-    2,zseg2 97.0 -13.7 -11.7
-    2,zseg3 132.0 -11.3 -9.3
-} {
-    lassign $track($key) string tlo thi
-    set x1 [expr {$x - 1.0}]
-    set x2 [expr {$x + 1.0}]
-    rect metal3 $x1 $tlo $x2 $thi
-    via {via2 via3} $x1 $tlo $x2 $thi
-    rect metal4 $x1 $lo $x2 $thi
-    via via3 $x1 $lo $x2 $hi
-}
-pin out metal4 51.0 -4.0 53.0 -3.0
+# n-well of the pmos switches and code buffers, tied along its upper edge
+rect nwell -1.5 -15.5 $x_well -5.9
+ntap 0.0 -7.3 [expr {$x_well - 1.0}] -6.7
+rect nsd -0.5 -7.6 [expr {$x_well - 0.5}] -6.4
+rect m1 0.0 -7.4 137.0 -6.6
+pin vdd m1 0.5 -7.0 0.4
 
-# code buffers: trim to bit_b to bit, p above n, gate and drain lines down through the channel
+# code buffers
+
+# lines: bit_b, bit and trim, 0.8 um apart and 0.4 um wide
+set k 0
+foreach net {bit3_b bit2_b bit1_b bit0_b bit3 bit2 bit1 bit0 trim3 trim2 trim1 trim0} {
+    set track(code,$net) [expr {-15.9 - 0.8 * $k}]
+    set half_width(code,$net) 0.2
+    incr k
+}
+
+# trim to bit_b to bit, p above n, gate and drain lines down through the channel
 set ypi -13.3
 set yni -27.0
-set lines {bit3_b bit2_b bit1_b bit0_b bit3 bit2 bit1 bit0 trim3 trim2 trim1 trim0}
-proc line {net} {
-    set k [lsearch $::lines $net]
-    set hi [expr {-15.7 - 0.8 * $k}]
-    return [list [expr {$hi - 0.4}] $hi]
-}
-set reach [dict create]
-proc reach {net x} {
-    global reach
-    if {[dict exists $reach $net]} {
-        lassign [dict get $reach $net] a b
-        dict set reach $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set reach $net [list $x $x]
-    }
-}
-proc contact {net x} {
-    lassign [line $net] lo hi
-    via via1 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
-    reach $net [expr {$x - 0.2}]
-    reach $net [expr {$x + 0.2}]
-}
-
 set novias {viasrc 0 viadrn 0 viagate 0}
 set column 0
 foreach bit {3 2 1 0} {
     foreach stage {a b} input [list trim$bit bit${bit}_b] output [list bit${bit}_b bit$bit] {
         set cx [expr {3.0 + 3.2 * $column}]
         incr column
-        device sg13_lv_pmos xmp_inv$bit$stage $cx $ypi w 0.3 l 0.5 nf 1 topc 0 botc 0 {*}$novias
-        device sg13_lv_nmos xmn_inv$bit$stage $cx $yni w 0.3 l 0.13 nf 1 topc 0 botc 0 {*}$novias
-        # the generator's gate pads sit 0.16 from the drain and source pads at this width,
-        # so the gate contacts are drawn further out, facing each other
+        centred sg13_lv_pmos xmp_inv$bit$stage $cx $ypi w 0.3 l 0.5 nf 1 topc 0 botc 0 {*}$novias
+        centred sg13_lv_nmos xmn_inv$bit$stage $cx $yni w 0.3 l 0.13 nf 1 topc 0 botc 0 {*}$novias
+
+        # the generator's gate pads sit 0.16 um from the drain and source pads at this
+        # width, so the gate contacts are drawn further out, facing each other
         rect poly [expr {$cx - 0.25}] [expr {$ypi - 0.75}] [expr {$cx + 0.25}] [expr {$ypi - 0.2}]
         rect pc [expr {$cx - 0.08}] [expr {$ypi - 0.68}] [expr {$cx + 0.08}] [expr {$ypi - 0.52}]
-        rect metal1 [expr {$cx - 0.2}] [expr {$ypi - 0.73}] [expr {$cx + 0.2}] [expr {$ypi - 0.47}]
+        rect m1 [expr {$cx - 0.2}] [expr {$ypi - 0.73}] [expr {$cx + 0.2}] [expr {$ypi - 0.47}]
         rect poly [expr {$cx - 0.065}] [expr {$yni + 0.2}] [expr {$cx + 0.065}] [expr {$yni + 0.5}]
         rect poly [expr {$cx - 0.15}] [expr {$yni + 0.45}] [expr {$cx + 0.15}] [expr {$yni + 0.75}]
         rect pc [expr {$cx - 0.08}] [expr {$yni + 0.52}] [expr {$cx + 0.08}] [expr {$yni + 0.68}]
-        rect metal1 [expr {$cx - 0.2}] [expr {$yni + 0.47}] [expr {$cx + 0.2}] [expr {$yni + 0.73}]
-        # drains jog left, sources jog right, away from the gate pads
-        rect metal1 [expr {$cx - 1.3}] [expr {$ypi - 0.105}] [expr {$cx - 0.29}] [expr {$ypi + 0.105}]
-        rect metal1 [expr {$cx - 1.3}] [expr {$yni - 0.105}] [expr {$cx - 0.105}] [expr {$yni + 0.105}]
-        rect metal1 [expr {$cx - 1.3}] [expr {$yni - 0.105}] [expr {$cx - 0.9}] [expr {$ypi + 0.105}]
-        rect metal1 [expr {$cx + 0.29}] [expr {$ypi - 0.105}] [expr {$cx + 1.3}] [expr {$ypi + 0.105}]
-        rect metal1 [expr {$cx + 0.9}] [expr {$ypi - 0.105}] [expr {$cx + 1.3}] -6.6
-        rect metal1 [expr {$cx + 0.105}] [expr {$yni - 0.105}] [expr {$cx + 1.3}] [expr {$yni + 0.105}]
-        rect metal1 [expr {$cx + 0.9}] -31.2 [expr {$cx + 1.3}] [expr {$yni + 0.105}]
-        rect metal1 [expr {$cx - 0.2}] [expr {$yni + 0.47}] [expr {$cx + 0.2}] [expr {$ypi - 0.47}]
-        contact $input $cx
-        contact $output [expr {$cx - 1.1}]
+        rect m1 [expr {$cx - 0.2}] [expr {$yni + 0.47}] [expr {$cx + 0.2}] [expr {$yni + 0.73}]
+
+        # drains jog left and sources jog right, away from the gate pads
+        rect m1 [expr {$cx - 1.3}] [expr {$ypi - 0.105}] [expr {$cx - 0.29}] [expr {$ypi + 0.105}]
+        rect m1 [expr {$cx - 1.3}] [expr {$yni - 0.105}] [expr {$cx - 0.105}] [expr {$yni + 0.105}]
+        rect m1 [expr {$cx - 1.3}] [expr {$yni - 0.105}] [expr {$cx - 0.9}] [expr {$ypi + 0.105}]
+        rect m1 [expr {$cx + 0.29}] [expr {$ypi - 0.105}] [expr {$cx + 1.3}] [expr {$ypi + 0.105}]
+        rect m1 [expr {$cx + 0.9}] [expr {$ypi - 0.105}] [expr {$cx + 1.3}] -6.6
+        rect m1 [expr {$cx + 0.105}] [expr {$yni - 0.105}] [expr {$cx + 1.3}] [expr {$yni + 0.105}]
+        rect m1 [expr {$cx + 0.9}] -31.2 [expr {$cx + 1.3}] [expr {$yni + 0.105}]
+        rect m1 [expr {$cx - 0.2}] [expr {$yni + 0.47}] [expr {$cx + 0.2}] [expr {$ypi - 0.47}]
+        foreach net [list $input $output] x [list $cx [expr {$cx - 1.1}]] {
+            via 1 $x $track(code,$net)
+            tap code $net $x
+        }
     }
 }
 
-# switch gates
-foreach {name cx gate} {
-    xmp_sw0 56.36 -14.12  xmp_sw1 78.68 -14.12  xmp_sw2 101.0 -14.12  xmp_sw3 123.32 -14.12
+# switch gates down to the code lines
+foreach {name net} {
+    xmp_sw3 bit3_b xmp_sw2 bit2_b xmp_sw1 bit1_b xmp_sw0 bit0_b
+    xmn_sw3 bit3 xmn_sw2 bit2 xmn_sw1 bit1 xmn_sw0 bit0
 } {
-    set bit [string index $name end]
-    lassign [line bit${bit}_b] lo hi
-    rect metal1 [expr {$cx - 0.2}] $lo [expr {$cx + 0.2}] $gate
-    contact bit${bit}_b $cx
-}
-foreach {name cx gate} {
-    xmn_sw3 40.4 -26.885  xmn_sw2 94.4 -25.885  xmn_sw1 118.66 -25.885  xmn_sw0 135.17 -25.885
-} {
-    set bit [string index $name end]
-    lassign [line bit$bit] lo hi
-    rect metal1 [expr {$cx - 0.2}] $gate [expr {$cx + 0.2}] $hi
-    contact bit$bit $cx
-}
-
-foreach bit {3 2 1 0} {
-    reach trim$bit -9.0
-}
-dict for {net span} $reach {
-    lassign [line $net] lo hi
-    lassign $span x1 x2
-    rect metal2 $x1 $lo $x2 $hi
+    lassign $dev($name) x0 y0 x1 y1
+    gate_down $name code $net [expr {($x0 + $x1) / 2.0}]
 }
 foreach bit {3 2 1 0} {
-    lassign [line trim$bit] lo hi
-    pin trim$bit metal2 -9.0 $lo -8.0 $hi
+    tap code trim$bit -8.75
+}
+trunks
+foreach bit {3 2 1 0} {
+    pin trim$bit m2 -8.5 $track(code,trim$bit) 0.2
 }
 
-select top cell
-puts "rhiba_trim bbox [box values]"
-writeall force
-gds write ../../gds/rhiba_trim.gds
+finish rhiba_trim
 quit -noprompt

@@ -111,13 +111,41 @@ xrz_seg0_6 zseg0 out vss rppd w=4u l=7.85u b=0 $ unit cell
 xrz_seg0_7 zseg0 out vss rppd w=4u l=7.85u b=0 $ unit cell
 xrz_seg0_8 zseg0 out vss rppd w=4u l=7.85u b=0 $ unit cell
 
-* dummy units at both ends of each of the three rows of the resistor array, shorted to vss
-xr_dummy1 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
-xr_dummy2 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
-xr_dummy3 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
-xr_dummy4 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
-xr_dummy5 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
-xr_dummy6 vss vss vss rppd w=4u l=7.85u b=0 $ unit cell
+* dummy units, every terminal on vss
+xr_dummy1 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy2 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy3 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy4 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy5 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy6 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy7 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy8 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy9 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy10 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy11 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy12 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy13 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy14 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy15 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy16 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy17 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy18 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy19 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy20 vss vss vss rppd w=4u l=7.85u b=0 $ shield between the r and rz strings
+xr_dummy21 vss vss vss rppd w=4u l=7.85u b=0 $ second shield column, which keeps the r taps clear of the rz switches
+xr_dummy22 vss vss vss rppd w=4u l=7.85u b=0 $ second shield column, which keeps the r taps clear of the rz switches
+xr_dummy23 vss vss vss rppd w=4u l=7.85u b=0 $ second shield column, which keeps the r taps clear of the rz switches
+xr_dummy24 vss vss vss rppd w=4u l=7.85u b=0 $ second shield column, which keeps the r taps clear of the rz switches
+xr_dummy25 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy26 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy27 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy28 vss vss vss rppd w=4u l=7.85u b=0 $ row end
+xr_dummy29 vss vss vss rppd w=4u l=7.85u b=0 $ spare place in the first rz band
+xr_dummy30 vss vss vss rppd w=4u l=7.85u b=0 $ spare place in the first rz band
+xr_dummy31 vss vss vss rppd w=4u l=7.85u b=0 $ spare place in the first rz band
+xr_dummy32 vss vss vss rppd w=4u l=7.85u b=0 $ spare place beside base37
+xr_dummy33 vss vss vss rppd w=4u l=7.85u b=0 $ spare place beside base37
+xr_dummy34 vss vss vss rppd w=4u l=7.85u b=0 $ spare place beside base37
 
 * zero resistor switches
 * equal widths give the least total width for 5 % of rz at slow with every switch on and out at 0.75 v

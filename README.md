@@ -59,7 +59,7 @@ Outside CI, `make crossings` ran the shortest benches on the extracted macro at 
 
 When the benches were made to serve both variants (the sampling switch from vlow, the top level from the variant file), `signoff run signoff/rhiba.toml` was run before and after the change; no figure of rhiba moved by more than 0.6% (pd at skew, 26.7 to 26.5 nA).
 
-The stretch row settle_fine, a row of the project's own that gates nothing, misses at typ and slow (420 ns and 479 ns against 400 ns) and holds at fast and skew. A tail of about 30 uV decays over some 300 ns after the 0.1% crossing, because the step on the Rz string couples into the interleaved R string and moves the bias (doc/notes/settle-fine-tail.md).
+The stretch row settle_fine, a row of the project's own that gates nothing, misses at typ and slow (420 ns and 479 ns against 400 ns) and holds at fast and skew. A tail of about 30 uV decays over some 300 ns after the 0.1% crossing, because the step on the Rz string couples into the interleaved R string and moves the bias. rhiba_trim has since been redrawn with its strings kept apart, and the settle bench alone on the macro's extraction at slow then gives at most 288 ns (`signoff sim signoff/rhiba.toml settle --corner slow`, doc/notes/settle-fine-tail.md); the table above is from the run before it.
 
 The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration of rhiba in signoff/, and SIGNOFF OPEN on rhiba_hv's (see its section). signoff/pending keeps the row rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead; the row settle_fine with its missed figures; and the variant's model row and its unbuilt layout, model and datasheet.
 
@@ -145,13 +145,13 @@ out and sense leave the macro side by side on separate wires, so the loop is clo
 
 `signoff run signoff/rhiba_macro.toml` runs DRC with the kit's deck, LVS against spice/rhiba.spice, the LEF check and the gain row on the extracted macro, and ends SIGNOFF PASS. Its planted fault out_on_sense joins out and sense with a Metal4 strap beside their pins, and the macro's LVS catches it.
 
-Each block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, MA sits in common centroid with the four MB units, and the R and Rz strings are interleaved unit by unit with a dummy unit at each end. Every port is labelled on metal in the top cell.
+Each block is drawn by a Magic Tcl script in layout/ that places the kit's device generators in rows and paints straight metal2 trunks and metal3 risers between them. The input pair is a common-centroid quad of self-cascode halves with dummies, M3/M4 are interdigitated, the Miller capacitor is a 2 x 2 array of cap_cmim units with the three units of the nbias decoupling in a row above it, MA sits in common centroid with the four MB units, and the R and Rz strings stand in columns of their own, each band of Rz units with a column of dummy units on vss on either side, so that the output step on the Rz string reaches the R string through about 1 fF (doc/notes/trim-string-shield.md). Every port is labelled on metal in the top cell.
 
 | Block | Area | Wiring capacitance | Own row on the extracted block | Worst |
 |---|---|---|---|---|
 | rhiba_amp | 14146 um2 | 493 fF | open-loop gain with 10 pF and Rz on out, at least 60 dB | 72.8 dB, slow, vcm 0.85 V |
 | rhiba_bias | 2573 um2 | 156 fF | test-pin current at code 1000b, 2.4 to 7.2 uA | 2.76 uA, slow |
-| rhiba_trim | 12315 um2 | 1075 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
+| rhiba_trim | 12315 um2 | 920 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
 
 Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block and on the macro, with no marker on any of the four.
 
