@@ -129,5 +129,9 @@ datasheet: layout $(REPORTS)
 	@$(DATASHEET_SIM) -j $(DATASHEET_JOBS) > build/datasheet.sim.log 2>&1 || { tail -n 20 build/datasheet.sim.log; exit 1; }
 	PYTHON_EXE=$(PYTHON_EXE) PDK_ROOT=$(PDK_ROOT) tclsh datasheet/generate.tcl "$(DATASHEET_SIM)"
 
+# the picture of the hv macro in the README, drawn as the datasheet draws rhiba's
+doc/plots/layout_rhiba_hv.png: build/gds/rhiba_hv.gds datasheet/layout.py
+	$(PYTHON_EXE) datasheet/layout.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 560
+
 clean:
 	rm -rf build spec
