@@ -96,7 +96,8 @@ crossings crossings_hv tolerance: layout
 	@status=0; signoff run sweeps/$@.toml --only spec -v > build/$@.log 2>&1 || status=$$?; \
 	tail -n 3 build/$@.log; \
 	tclsh sweeps/report.tcl $(if $(filter tolerance,$@),tolerance,crossings) sweeps/$@.toml \
-		build/signoff/$@/spec/values.csv doc/$@.md "signoff run sweeps/$@.toml --only spec" $@ || exit 1; \
+		build/signoff/$@/spec/values.csv doc/$@.md "signoff run sweeps/$@.toml --only spec" $@ \
+		$(if $(filter tolerance,$@),,build/$@.log) || exit 1; \
 	[ $$status -le 1 ] || exit $$status
 
 # the fit on the extracted blocks and the model's run at one corner, with the fitted parameters

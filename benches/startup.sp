@@ -9,12 +9,16 @@ xcode c3 c2 c1 c0 0 vdd rhiba_code
 xpins src pdsrc c3 c2 c1 c0 inp pd trim3 trim2 trim1 trim0 0 rhiba_pins
 .if (hv == 1)
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba_hv
+.ic v(xdut.pbias)=0 v(xdut.pamp)=0
 .else
 xdut vdd 0 inp out out pd trim3 trim2 trim1 trim0 itest rhiba
 .endif
 xload out 0 rhiba_load
 * the closed loop's operating point is found from out at the input level
 .nodeset v(out)=0.8
+* uic takes a node's nodeset as its starting value, so out and the variant's gate lines are
+* held at 0 V there, as every other node is
+.ic v(out)=0
 
 .control
 save v(out) v(inp)

@@ -46,7 +46,28 @@ test crossings-status {limits are held from both sides, stretch rows are reporte
         [regexp {399 \| met} $text] [regexp {250 \| reported} $text] [regexp {\|  \| not measured} $text]
 } -result {3 1 1 1 1 1 1}
 
+# runs without a value, from the sweep's log
+test failed-runs {each row's error line, in order, and no fail or note line} -body {
+    report::failed_runs [case crossings_signoff.log]
+} -result {{startup {1 of 14 runs gave no value: at ff_cold_high sampling=0, ngspice: doAnalyses: TRAN:  Timestep too small; see build/signoff/crossings_hv/spec/startup/ff_cold_high_sampling_0/run.log}} {settle_codes {1 of 12 runs gave no value: at slow code=15 sampling=0, ngspice: Error: Transient op failed | timestep too small}}}
+test crossings-failed-runs {runs without a value are counted and listed} -body {
+    set output [makeFile {} crossings_failed.md]
+    set missed [report::crossings [case crossings.toml] [case crossings_values.csv] $output run crossings [case crossings_signoff.log]]
+    set text [report::read_file $output]
+    list $missed [regexp {3 of them missed or not measured, and 2 rows with runs that gave no value} $text] \
+        [regexp {\| settle_codes \| 1 of 12 runs [^\n]*op failed / timestep too small \|} $text]
+} -result {5 1 1}
+test crossings-clean-log {a log without errors adds nothing to the count} -body {
+    set log [makeFile "FAIL  spec         1 of 2 items passed\n        note: gain: crossings\n" clean.log]
+    set output [makeFile {} crossings_clean.md]
+    set missed [report::crossings [case crossings.toml] [case crossings_values.csv] $output run crossings $log]
+    list $missed [regexp {Runs that gave no value} [report::read_file $output]]
+} -result {3 0}
+
 # inputs that must fail
+test missing-log {a log that is named but missing fails} -body {
+    catch {report::crossings [case crossings.toml] [case crossings_values.csv] [makeFile {} crossings_nolog.md] run crossings [case absent.log]}
+} -result 1
 test missing-values {a missing values file fails} -body {
     catch {report::values [case absent.csv]}
 } -result 1
