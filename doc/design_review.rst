@@ -6,7 +6,8 @@ added two cases (D1 and D2). Runs of the landed design outside CI found four mor
 extracted netlists a fifth (E1), and the fit of the real-number model a sixth (M1). A run of
 the signed-off release outside CI and a fresh clone found two more (S1 and S2), a reading of the
 macro's plan two (H2 and H3), the macro's extraction one in the model's fit (M2), and a reading
-of the sg13_hv variant's plan two more (H1 and H4). Each
+of the sg13_hv variant's plan two more (H1 and H4). A reading of the plan for the drawn sg13_hv
+macro and the trim-string shield found two more, listed in a table of their own. Each
 finding below names the case that fails, how bad it is, the fix taken and the run that shows it. The last column says whether that run exists in this
 release.
 
@@ -234,3 +235,43 @@ release.
        1.54 mV.
      - row offset of rhiba_hv, 30 samples: 1.76 mV, schematic
      - yes
+
+The drawn sg13_hv macro and the trim strings
+--------------------------------------------
+
+These two cases come from a reading of the plan for the drawn sg13_hv macro and the shield between
+the trim strings. They keep that reading's numbers, so R1 and R2 here are not the R1 and R2 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Run exists
+   * - R1
+     - R and Rz units interleaved with only a grounded metal line over the gap between them: the
+       rppd bodies couple through their poly sidewalls, which a line above does not interrupt. In
+       rhiba's first drawn trim block 49 fF from the Rz nodes to the R string moved degen by about
+       300 uV at each output step, and the hv Rz string's body edges alone would give about 10 fF.
+     - risks settle_fine of both variants
+     - Both trim blocks redrawn with the Rz units in bands, a column of dummy rppd units on vss on
+       either side of each band, and the two strings crossing each other only above and below the
+       array. Coupling from comp, out and the Rz nodes to degen and the R string: 1.04 fF in
+       rhiba_trim and 1.42 fF in rhiba_hv_trim, the bodies 0 fF by hand and the rest from each
+       block's extraction.
+     - row settle_fine on each macro's extraction at every corner: @@SETTLE_FINE@@
+     - yes
+   * - R2
+     - The largest trim step of rhiba_hv, 4.98% at slow on the schematic, reads the same on a
+       capacitance-only extraction, while the wiring in series with each switch moves it.
+     - risks the 5% trim step
+     - Switch paths drawn with via arrays and a metal1 plate under each string node, 5 to 12 Ohm
+       at slow for the R switches (61 to 108 Ohm as first drawn). The steps stayed within 5%, so
+       the segments were not re-centred.
+     - the step with the summed path resistances in a copy of the schematic, run by hand on the
+       strings bench: 4.95% at slow (1110b to 1111b), 4.91% at typ and 4.84% at fast
+     - yes, by hand

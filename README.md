@@ -125,21 +125,21 @@ Outside CI, `make crossings_hv` ran the variant's shortest benches on its schema
 
 The macro is 171.0 x 202.6 um (34645 um2), and its three blocks fill 84% of it (29034 um2). layout/rhiba.tcl reads the blocks from their own GDS and places them unchanged: the amplifier against the left edge with its output stage toward the out pin, the bias block to the right of its tail and sink rows, and the trim block above the bias block, beside the Miller array. It draws only the top level: the nets between the blocks, two supply rings on Metal5 and TopMetal1 (vss outside, vdd inside, joined by TopVia1 every 10 um), stacked vias from each block's rails to the rings, the pins, and an antenna diode beside each pin that reaches only gates. No wire of the top level crosses a cap_cmim array, whose bottom plates are Metal5 and top plates TopMetal1. degen, nbias, pd_b and comp are labelled in the top cell, and the instances keep the names xamp, xbias and xtrim, so the nets that the benches probe keep their names in the extraction.
 
-`make layout` also writes the LEF abstract build/lef/rhiba.lef with Magic: CLASS BLOCK, each pin on its metal, everything else as obstruction, and Metal5 to TopMetal2 obstructed over the cap_cmim arrays. The pins, from that abstract, with the origin at the lower left corner:
+`make layout` also writes the LEF abstract build/lef/rhiba.lef with Magic: CLASS BLOCK, each pin on its metal with its direction and use, everything else as obstruction, and Metal5 to TopMetal2 obstructed over the cap_cmim arrays. Each pin's direction and use are set on its label in the layout script (Magic's port class and use), and Magic writes them as DIRECTION and USE. `make pins` reads each macro's LEF in OpenROAD beside the kit platform's technology LEF, prints every pin's signal type and direction as OpenROAD sees them, and fails on any pin that differs from the table below, is missing or is not a pin of the macro (rules/pins.tcl, with tests/pins.test). The pins, from that abstract, with the origin at the lower left corner:
 
-| Pin | Metal | Place | Width |
-|---|---|---|---|
-| vdd | TopMetal1 | bottom side of the inner ring, y = 3.9 to 6.1 um | 2.2 um |
-| vss | TopMetal1 | bottom side of the outer ring, y = 0 to 2.2 um | 2.2 um |
-| inp | Metal3 | bottom edge, x = 3.0 um | 0.8 um |
-| sense | Metal3 | left edge, y = 46.1 um | 0.8 um |
-| out | Metal3 | left edge, y = 50.1 um | 2.0 um |
-| pd | Metal3 | bottom edge, x = 148.0 um | 0.8 um |
-| trim3 | Metal3 | bottom edge, x = 160.9 um | 0.3 um |
-| trim2 | Metal3 | bottom edge, x = 161.7 um | 0.3 um |
-| trim1 | Metal3 | bottom edge, x = 162.5 um | 0.3 um |
-| trim0 | Metal3 | bottom edge, x = 163.3 um | 0.3 um |
-| itest | Metal3 | bottom edge, x = 153.0 um | 0.8 um |
+| Pin | Direction | Use | Metal | Place | Width |
+|---|---|---|---|---|---|
+| vdd | inout | power | TopMetal1 | bottom side of the inner ring, y = 3.9 to 6.1 um | 2.2 um |
+| vss | inout | ground | TopMetal1 | bottom side of the outer ring, y = 0 to 2.2 um | 2.2 um |
+| inp | input | analog | Metal3 | bottom edge, x = 3.0 um | 0.8 um |
+| sense | input | analog | Metal3 | left edge, y = 46.1 um | 0.8 um |
+| out | output | analog | Metal3 | left edge, y = 50.1 um | 2.0 um |
+| pd | input | signal | Metal3 | bottom edge, x = 148.0 um | 0.8 um |
+| trim3 | input | signal | Metal3 | bottom edge, x = 160.9 um | 0.3 um |
+| trim2 | input | signal | Metal3 | bottom edge, x = 161.7 um | 0.3 um |
+| trim1 | input | signal | Metal3 | bottom edge, x = 162.5 um | 0.3 um |
+| trim0 | input | signal | Metal3 | bottom edge, x = 163.3 um | 0.3 um |
+| itest | output | analog | Metal3 | bottom edge, x = 153.0 um | 0.8 um |
 
 out and sense leave the macro side by side on separate wires, so the loop is closed at the load. inp enters at the far corner from out. The antenna diodes are the kit's dpantenna (p+ in its own n-well, to vdd), in spice/rhiba.spice and in the layout alike, because the n+ diode's model stops ngspice's transient at release (doc/notes/macro-antenna-diode.md). With and without them, loop, settle, supply, noise and wake at typ and fast differ by at most 0.73 ns of settling time and 0.02 nA in power-down.
 
@@ -154,6 +154,38 @@ Each block is drawn by a Magic Tcl script in layout/ that places the kit's devic
 | rhiba_trim | 12315 um2 | 920 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
 
 Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block and on the macro, with no marker on any of the four.
+
+### rhiba_hv
+
+![Layout of rhiba_hv](doc/plots/layout_rhiba_hv.png)
+
+The hv macro is 219.0 x 167.0 um (36573 um2), and its three blocks fill 67% of it (24613 um2). layout/rhiba_hv.tcl places them unchanged: the amplifier in the lower left with its out, sense and inp trunks at the left edge, the bias block to the right of the amplifier's pbias, pd and pd_b trunks, and the trim block above the amplifier, mirrored left to right so that its comp, degen and code inputs face a channel along the right side. That channel carries degen up from the bias block and trim3 to trim0 down to the bottom edge, and the code pins' antenna diodes sit above the bias block. comp rises to Metal5 beside the trim block and joins the Miller array's bottom plate at its right edge. out runs 2 um wide on Metal4 from the Rz string's end below the trim block, along the gap above the amplifier and clear of the array, to the out pin. The rings, the stacked vias from the leaf rails, the antenna diodes and the pins' names, layers and edges are those of rhiba. pamp (the amplifier line), pd_b, degen, comp, out and pbias are labelled in the top cell, and the instances keep the names xamp, xbias and xtrim. The outline is set by the amplifier and the trim block stacked on the left, and most of the column above the bias block is empty. The picture is drawn by `make doc/plots/layout_rhiba_hv.png`.
+
+| Pin | Direction | Use | Metal | Place | Width |
+|---|---|---|---|---|---|
+| vdd | inout | power | TopMetal1 | bottom side of the inner ring, y = 3.9 to 6.1 um | 2.2 um |
+| vss | inout | ground | TopMetal1 | bottom side of the outer ring, y = 0 to 2.2 um | 2.2 um |
+| inp | input | analog | Metal3 | bottom edge, x = 2.3 um | 0.8 um |
+| sense | input | analog | Metal3 | left edge, y = 40.0 um | 0.8 um |
+| out | output | analog | Metal3 | left edge, y = 44.0 um | 2.0 um |
+| pd | input | signal | Metal3 | bottom edge, x = 143.0 um | 0.3 um |
+| itest | output | analog | Metal3 | bottom edge, x = 143.8 um | 0.3 um |
+| trim3 | input | signal | Metal3 | bottom edge, x = 209.3 um | 0.3 um |
+| trim2 | input | signal | Metal3 | bottom edge, x = 210.1 um | 0.3 um |
+| trim1 | input | signal | Metal3 | bottom edge, x = 210.9 um | 0.3 um |
+| trim0 | input | signal | Metal3 | bottom edge, x = 211.7 um | 0.3 um |
+
+`signoff run signoff/rhiba_hv_macro.toml` runs DRC, LVS against spice/rhiba_hv.spice (with its seven antenna diodes), the LEF check and the gain row on the extracted macro, and ends SIGNOFF PASS (@@HVMACRO@@). doc/notes/hv-macro-layout.md records its first DRC run.
+
+The hv blocks follow the plan's drawing. The PMOS pair is a common-centroid quad with a dummy at each end in an n-well of its own tied to tail, 2.4 um from the vdd well of M5 and M7 with a substrate tie between them. M3/M4 are interdigitated with dummies, M6 and M7 are rows of 21 units with a dummy at each end, and the Miller capacitor is a row of four cap_cmim units with comp on the Metal5 plate. The preset stack is a column in a vdd well of its own, and the replica M8 ends the M6 row. The bias block has MA in common centroid with the four MB units and their self-cascode halves on the same columns. The trim block has the shield of rhiba_trim, with 1.42 fF from the Rz string to the R string, and each R switch sits under its upper string node, reached through via arrays (doc/notes/hv-trim-wiring.md). Its planted fault hv_pair_well_on_vdd, in signoff/rhiba_hv_amp.toml, draws the pair's well down into the vdd well, so the pair's bulk is tied to vdd, and LVS catches it. The bias block's fault test_copy_on_pbias wires the test copy's drain to pbias, and LVS catches it too.
+
+| Block | Area | Wiring capacitance | Own row on the extracted block | Worst |
+|---|---|---|---|---|
+| rhiba_hv_amp | 9044 um2 | @@AMPW@@ | open-loop gain with 10 pF and Rz on out, pbias from two diode units at 4 uA, at least 60 dB | @@AMPROW@@ |
+| rhiba_hv_bias | 3957 um2 | @@BIASW@@ | test-pin current at code 1000b, 1.35 to 3.1 uA | @@BIASROW@@ |
+| rhiba_hv_trim | 11612 um2 | @@TRIMW@@ | R string at code 1000b, 33.6 to 43.5 kOhm; Rz against R/4, -3 to 3 % | @@TRIMROW@@ |
+
+`make rules` finds no marker on the hv blocks or the hv macro either.
 
 ## Model
 

@@ -5,23 +5,23 @@ Each figure was run at the benches' transient reltol of 1e-5 and again at 1e-6. 
 
 | Row | Where | reltol 1e-5 | reltol 1e-6 | Move (%) | Status |
 |---|---|---|---|---|---|
-| settle | typ sampling=0 | 114.538 | 114.593 | 0.05 | within |
-| settle | typ sampling=0 | 95.8681 | 96.3383 | 0.49 | within |
-| settle | typ sampling=1 | 112.534 | 112.479 | 0.05 | within |
-| settle | typ sampling=1 | 134.869 | 135.258 | 0.29 | within |
-| settle | slow sampling=0 | 165.466 | 165.403 | 0.04 | within |
-| settle | slow sampling=0 | 148.558 | 148.975 | 0.28 | within |
-| settle | slow sampling=1 | 145.47 | 145.404 | 0.05 | within |
-| settle | slow sampling=1 | 150.643 | 149.973 | 0.45 | within |
-| cycle | typ sampling=0 | 11.3 | 11.3 | 0.00 | within |
-| cycle | typ sampling=1 | 11.2 | 11.2 | 0.00 | within |
-| cycle | slow sampling=0 | 18.2 | 18.2 | 0.00 | within |
-| cycle | slow sampling=1 | 18.2 | 18.2 | 0.00 | within |
-| wake | typ sampling=0 | 1.08536 | 1.08567 | 0.03 | within |
-| wake | typ sampling=0 | 0.941605 | 0.942114 | 0.05 | within |
-| wake | typ sampling=1 | 1.11336 | 1.11275 | 0.05 | within |
-| wake | typ sampling=1 | 0.950605 | 0.949987 | 0.07 | within |
-| wake | slow sampling=0 | 1.70505 | 1.70458 | 0.03 | within |
-| wake | slow sampling=0 | 1.40614 | 1.40597 | 0.01 | within |
-| wake | slow sampling=1 | 1.69505 | 1.6949 | 0.01 | within |
-| wake | slow sampling=1 | 1.41414 | 1.41434 | 0.01 | within |
+| settle | typ sampling=0 | 117.241 | 116.49 | 0.64 | within |
+| settle | typ sampling=0 | 114.655 | 114.425 | 0.20 | within |
+| settle | typ sampling=1 | 117.245 | 116.408 | 0.72 | within |
+| settle | typ sampling=1 | 132.647 | 132.017 | 0.48 | within |
+| settle | slow sampling=0 | 165.549 | 166.008 | 0.28 | within |
+| settle | slow sampling=0 | 152.956 | 153.267 | 0.20 | within |
+| settle | slow sampling=1 | 148.547 | 149.003 | 0.31 | within |
+| settle | slow sampling=1 | 143.953 | 143.251 | 0.49 | within |
+| cycle | typ sampling=0 | 0.1 | 0.1 | 0.00 | within |
+| cycle | typ sampling=1 | 0.1 | 0.1 | 0.00 | within |
+| cycle | slow sampling=0 | 1.4 | 1.4 | 0.00 | within |
+| cycle | slow sampling=1 | 1.3 | 1.3 | 0.00 | within |
+| wake | typ sampling=0 | 1.08231 | 1.08197 | 0.03 | within |
+| wake | typ sampling=0 | 0.949611 | 0.950173 | 0.06 | within |
+| wake | typ sampling=1 | 1.11531 | 1.11495 | 0.03 | within |
+| wake | typ sampling=1 | 0.959611 | 0.959778 | 0.02 | within |
+| wake | slow sampling=0 | 1.69706 | 1.69787 | 0.05 | within |
+| wake | slow sampling=0 | 1.41315 | 1.41345 | 0.02 | within |
+| wake | slow sampling=1 | 1.68806 | 1.6877 | 0.02 | within |
+| wake | slow sampling=1 | 1.42215 | 1.42234 | 0.01 | within |
