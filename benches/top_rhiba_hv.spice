@@ -6,12 +6,6 @@
 .param nominal=2u
 .param rz_ratio=4
 
-* the bias's gate lines start near their live level, about 1.1 V below the supply, because
-* without a guess the operating point of the extracted macro at ss, -20 C and code 15 fell
-* back to ngspice's transient one, which left the bias off; a deck without these nets
-* ignores the guess
-.nodeset v(xdut.pbias)={vdd-1.1} v(xdut.pamp)={vdd-1.1}
-
 * a copy of the bias block's start-up injector, for the injector bench
 .subckt rhiba_injector drain gate source bulk
 xcopy drain gate source bulk sg13_hv_nmos w=0.3u l=0.45u ng=1

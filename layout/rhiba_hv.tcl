@@ -62,25 +62,22 @@ stack $vdd_right $y 1 5 0.3
 set x_line 135.2
 set x_control 136.0
 
-# the amplifier line, from the bias block's pamp trunk to the amplifier's pbias trunk
-lassign [at xamp 127.48 2.1] ax ay
-lassign [at xbias 0.0 52.64] bx by
-path m2 0.15 [list $ax $ay $x_line $ay]
-path m3 0.15 [list $x_line $ay $x_line $by]
-path m2 0.15 [list $x_line $by $bx $by]
-via 2 $x_line $ay
-via 2 $x_line $by
-name pamp m3 $x_line [expr {($ay + $by) / 2}]
+# a net from a trunk end of the amplifier to one of the bias block, on metal2 to a column
+# of the gap and along it on metal3
+proc gap_link {net x amp_y bias_y} {
+    lassign [at xamp 127.48 $amp_y] ax ay
+    lassign [at xbias 0.0 $bias_y] bx by
+    path m2 0.15 [list $ax $ay $x $ay]
+    path m3 0.15 [list $x $ay $x $by]
+    path m2 0.15 [list $x $by $bx $by]
+    via 2 $x $ay
+    via 2 $x $by
+    name $net m3 $x [expr {($ay + $by) / 2}]
+}
 
-# pd_b, from the bias block's trunk to the amplifier's
-lassign [at xamp 127.48 42.82] ax ay
-lassign [at xbias 0.0 53.34] bx by
-path m2 0.15 [list $ax $ay $x_control $ay]
-path m3 0.15 [list $x_control $ay $x_control $by]
-path m2 0.15 [list $x_control $by $bx $by]
-via 2 $x_control $ay
-via 2 $x_control $by
-name pd_b m3 $x_control [expr {($ay + $by) / 2}]
+# the amplifier line, from the bias block's pamp trunk to the amplifier's pbias trunk, and pd_b
+gap_link pamp $x_line 2.1 52.64
+gap_link pd_b $x_control 42.82 53.34
 
 # the bias block's pbias line reaches no other block, but keeps its name in the top cell
 lassign [at xbias 5.9 41.65] x y

@@ -70,14 +70,14 @@ rhiba_hv is the same reference buffer for a chip whose analog supply is 3.3 V (2
 | | rhiba | rhiba_hv |
 |---|---|---|
 | Amplifier | NMOS pair, PMOS mirror, NMOS tail, PMOS common source M6, NMOS sink M7 | PMOS pair in its own n-well, NMOS mirror, PMOS tail, NMOS common source M6, PMOS load M7 |
-| Bias | 4 uA, the amplifier mirrors nbias | 2 uA, the amplifier mirrors the PMOS gate line pbias; M3/M4 and M6 run at the density of the beta multiplier's NMOS unit |
+| Bias | 4 uA, the amplifier mirrors nbias | 2 uA, the amplifier mirrors a PMOS gate line of its own (pamp), copied from the beta multiplier; M3/M4 and M6 run at the density of the beta multiplier's NMOS unit |
 | Trim and Rz strings | PMOS Rz switches, Rz = R/8 | NMOS Rz switches with their gates at vdd, Rz = R/4, R about 38.5 kOhm at code 1000b |
 | pd and trim pins | 1.2 V CMOS | 3.3 V CMOS |
 | out in power-down | floats | held low: stage1 is preset near its operating point, so M6 holds out at vss and conducts at once on release |
 
 An sg13_hv NMOS needs about 0.6 V of VGS, which leaves no room for a tail under an NMOS pair at 0.75 V, so the amplifier is the complement of rhiba's. out must never rise toward 3.3 V, because the converter's reference node lives in the 1.2 V domain, and the rows out_peak, out_peak_cycle and out_peak_startup hold the highest level of out in the wake-up, duty-cycle and supply-ramp runs at 1.32 V or less.
 
-The two variants share every bench and the trim procedure. A configuration names its top level through a variant file in [spice] include (benches/top_rhiba.spice or benches/top_rhiba_hv.spice), which sets the parameter hv that each deck's `.if` reads, the nominal current and the Rz ratio, and the command benches take the top level and the nominal current as arguments (`tclsh benches/trim.tcl rhiba_hv 2e-6`). The testbench's sampling switch stays the sg13_lv transmission gate of the converter's domain, driven from the corner's vlow (1.08, 1.2 and 1.32 V) in the variant's lock and from vdd in rhiba's. The wake-up and duty-cycle runs of the variant start from out at vss only, where power-down holds it.
+The two variants share every bench and the trim procedure. A configuration names its top level through a variant file in [spice] include (benches/top_rhiba.spice or benches/top_rhiba_hv.spice), which sets the parameter hv that each deck's `.if` reads, the nominal current and the Rz ratio, and the command benches take the top level and the nominal current as arguments (`tclsh benches/trim.tcl rhiba_hv 2e-6`). The testbench's sampling switch stays the sg13_lv transmission gate of the converter's domain, driven from the corner's vlow (1.08, 1.2 and 1.32 V) in the variant's lock and from vdd in rhiba's. The wake-up and duty-cycle runs of the variant start from out at vss only, where power-down holds it. The block benches (amp, bias and string) serve both variants through the same variant files. rhiba_hv's whole-buffer decks also start the bias's gate lines pbias and pamp 1.1 V below the supply in every operating point, because at ss, -20 C and code 15 the extracted macro's operating point otherwise fell back to ngspice's transient one with the bias off (doc/notes/hv-crossing-operating-point.md).
 
 All figures below come from `signoff run signoff/rhiba_hv.toml` on the schematics of the three blocks, at typ (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -20 C, worst-case rppd and MIM) and fast (ff, 3.63 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed. The run ends SIGNOFF OPEN, with only the row model open: the variant's real-number model is not fitted yet. Its layout, model and datasheet are listed in signoff/pending. Its planted fault dead_injector ties the start-up injector's gate to vss, and the row wake_live catches it.
 
@@ -207,17 +207,19 @@ The planted fault comp_on_out wires the Miller array's plate to out instead of c
 ## Use
 
     make typ        # whole buffer, typical corner: cycle, loop, settle, wake and supply
-    make test       # Tcl tests, layouts and their rules, then signoff run on each configuration in signoff/, then the open items
+    make test       # Tcl tests, layouts with their rules and pin types, then signoff run on each configuration in signoff/, then the open items
 
 | Target | Does |
 |---|---|
-| `make layout` | runs the layout scripts in Magic, in batch, into build/gds/CELL.gds, and writes the macro's LEF abstract build/lef/rhiba.lef |
-| `make pex` | extracts the three blocks and the macro with `signoff extract` and prints each one's wiring capacitance |
-| `make rules` | measures LU.b and the wide-metal spacing rules on each block and on the macro |
+| `make layout` | runs the layout scripts in Magic, in batch, into build/gds/CELL.gds, and writes each macro's LEF abstract, build/lef/rhiba.lef and build/lef/rhiba_hv.lef |
+| `make pex` | extracts every drawn block and both macros with `signoff extract` and prints each one's wiring capacitance |
+| `make rules` | measures LU.b and the wide-metal spacing rules on each block and on both macros |
+| `make pins` | reads each macro's LEF in OpenROAD and holds the direction and use of every pin |
 | `make corners` | every row at every corner, with the mismatch samples |
 | `make trim CORNER=slow` | the trim procedure at one corner at 27 C and 1.2 V, with the chosen code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at codes 0 and 15, written to doc/crossings.md |
-| `make crossings_hv` | the same for rhiba_hv at its own crossings, written to doc/crossings_hv.md |
+| `make crossings_hv` | the same for rhiba_hv on its extracted macro at its own crossings, written to doc/crossings_hv.md |
+| `make doc/plots/layout_rhiba_hv.png` | the picture of the hv macro in this README |
 | `make tolerance` | settle, cycle and wake at reltol 1e-6 at typ and slow, written to doc/tolerance.md |
 | `make model CORNER=slow` | the model's fit and its run at one corner, both switch states, with the fitted parameters and both settling times |
 | `make datasheet` | doc/datasheet.md and its plots in doc/plots, from the CI run, the block runs and the curves of sweeps/datasheet.toml |
@@ -230,13 +232,14 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 PDK under PDK_ROOT | sg13_lv MOS, rppd and cap_cmim models, Magic device generators, DRC and LVS decks |
+| IHP SG13G2 PDK under PDK_ROOT | sg13_lv and sg13_hv MOS, rppd, cap_cmim and dpantenna models, Magic device generators, DRC and LVS decks |
 | ngspice 45 with OSDI | every bench |
 | signoff | the sign-off command: runs the benches at every corner and holds each figure to the specification; only SIGNOFF PASS is signed off |
 | tclsh with tcltest | trim procedure, command benches, model fit, sweep reports and tests |
 | Icarus Verilog 13 | the real-number model, in the model bench and its tests |
 | Magic 8.3 | layout scripts |
-| KLayout, with its Python module | the rule script, the EXTBlock step of the trim layout, the rule tests' layouts |
+| KLayout, with its Python module | the rule script, the EXTBlock step of the trim layouts, the rule tests' layouts, the layout pictures |
+| OpenROAD, with the kit's platform under FLOW_HOME | `make pins`: each macro's LEF read beside the platform's technology LEF |
 | gnuplot | the datasheet's plots |
 | GNU make | targets above |
 
@@ -245,15 +248,15 @@ The crossing and tolerance runs take longer than CI allows, so their configurati
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit per block (rhiba_bias, rhiba_trim, rhiba_amp, and rhiba_hv_bias, rhiba_hv_trim, rhiba_hv_amp) and the top-level wiring of each variant (rhiba, rhiba_hv) |
-| layout/ | one Magic Tcl script per drawn block and one for the macro, the drawing procedures that the amplifier and bias share, and the EXTBlock step of the trim layout |
-| rules/ | the KLayout script of LU.b and the wide-metal spacing rules |
+| layout/ | one Magic Tcl script per drawn block and one per macro, the drawing procedures in draw.tcl (shared by every cell and both macros), draw_amp.tcl, draw_bias.tcl and draw_strings.tcl (shared by each block and its hv counterpart), and the EXTBlock step of the trim layouts |
+| rules/ | the KLayout script of LU.b and the wide-metal spacing rules, and the OpenROAD script that reads a macro's pins |
 | sweeps/ | configurations of the crossing, tolerance and datasheet runs and the Tcl script that writes the crossing and tolerance reports |
 | datasheet/ | the datasheet generator, its data reader and the layout renderer |
 | benches/ | ngspice decks shared by both variants, the bench fixture, the variant files that name each configuration's top level, and the Tcl command benches trim, drift and model |
 | model/ | the real-number model, its Icarus testbench and the fit procedures |
 | trim/ | the trim procedure, product code used by the production tester and by the trim and drift benches |
-| tests/ | tcltest cases of the trim procedure, the model and its fit, the rule script, the sweep report and the datasheet's data reader, the model's Icarus test of unknown outputs, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
-| signoff/ | the configurations of the whole buffer, the macro's layout and each block, the locked limits of rhiba and rhiba_hv, and the pending list |
+| tests/ | tcltest cases of the trim procedure, the model and its fit, the rule script, the pin script, the sweep report and the datasheet's data reader, the model's Icarus test of unknown outputs, with their inputs in tests/cases (the rule tests' layouts are written there at test time by a script) and planted faults in tests/faults |
+| signoff/ | the configurations of each variant's whole buffer, each macro's layout and each block, the locked limits of rhiba and rhiba_hv, and the pending list |
 | doc/ | design review table, notes on design failures, the generated crossing and tolerance reports, and the generated datasheet with its plots |
 
 The block subcircuits had their repeated instance lines (mirror units, feet, resistor cells) typed out by short sizing scripts during the first cut; the files are edited by hand since, and the scripts are not part of the project.

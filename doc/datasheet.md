@@ -75,19 +75,19 @@ All figures in this section come from `signoff run signoff/rhiba.toml`, on one e
 |---|---|---|---|---|---|---|---|
 | Open-loop DC gain | input at 0.75 and 0.85 V | 65.6 | 78.6 | 81.8 | dB | at least 60 dB | `gain` |
 | Open-loop DC gain, hot at low supply | 85 C, 1.08 V, every process corner | 65.6 | 70.3 | 76.1 | dB | at least 60 dB | `gain_hot` |
-| Phase margin | unity gain, 10 pF and 12 pF | 61.3 | 65.5 | 74.1 | deg | at least 55 deg | `pm` |
-| Settling time to 0.1% | 100 mV step, rising and falling | 95.9 | 135 | 165 | ns | at most 400 ns | `settle` |
-| Settling time to 0.01% | 100 mV step, rising and falling | 359 | 420 | 479 | ns | at most 400 ns (stretch) | `settle_fine` |
-| Error 400 ns after a step | 100 mV step 3 us after power-down is released | 6.40 | 11.3 | 18.2 | uV | at most 100 uV | `cycle` |
-| Wake-up time | to within 1 mV, from out at vss and at vdd | 0.749 | 1.11 | 1.71 | us | at most 3 us | `wake` |
-| Start-up time | to within 1 mV after a 1 us supply ramp, pd low | 0.313 | 0.529 | 0.907 | us | at most 3 us | `startup` |
+| Phase margin | unity gain, 10 pF and 12 pF | 61.6 | 65.9 | 74.5 | deg | at least 55 deg | `pm` |
+| Settling time to 0.1% | 100 mV step, rising and falling | 100 | 133 | 166 | ns | at most 400 ns | `settle` |
+| Settling time to 0.01% | 100 mV step, rising and falling | 176 | 231 | 286 | ns | at most 400 ns (stretch) | `settle_fine` |
+| Error 400 ns after a step | 100 mV step 3 us after power-down is released | 0.100 | 0.100 | 1.40 | uV | at most 100 uV | `cycle` |
+| Wake-up time | to within 1 mV, from out at vss and at vdd | 0.747 | 1.12 | 1.70 | us | at most 3 us | `wake` |
+| Start-up time | to within 1 mV after a 1 us supply ramp, pd low | 0.317 | 0.533 | 0.930 | us | at most 3 us | `startup` |
 | Supply current in power-down |  | 3.04 | 5.16 | 101 | nA | at most 200 nA | `pd` |
 | Active power | quiescent, typ corner only | 148 | 148 | 148 | uW | at most 200 uW | `power` |
-| Input offset, sigma | 30 mismatch samples, untrimmed | 1.08 | 1.08 | 1.08 | mV | at most 3 mV (stretch) | `offset` |
+| Input offset, sigma | 30 mismatch samples, untrimmed | 0.896 | 0.896 | 0.896 | mV | at most 3 mV (stretch) | `offset` |
 | Input noise density | 100 kHz, estimated from .noise | 27.9 | 29.3 | 32.6 | nV/rtHz | at most 40 nV/rtHz (stretch) | `noise` |
-| Reference current error, untrimmed | code 1000b, 27 C, 1.2 V | -12.1 | 0.116 | 15.7 | % | none, reported | `untrimmed` |
-| Reference current error, trimmed | 27 C, 1.2 V | -0.447 | 0.116 | 0.142 | % | -5 to 5 % | `trim` |
-| Reference current error, trimmed, with mismatch | 10 samples at typ, 27 C, 1.2 V | -1.82 | -1.82 | 1.35 | % | -5 to 5 % | `trim_mismatch` |
+| Reference current error, untrimmed | code 1000b, 27 C, 1.2 V | -12.1 | 0.115 | 15.7 | % | none, reported | `untrimmed` |
+| Reference current error, trimmed | 27 C, 1.2 V | -0.458 | 0.115 | 0.141 | % | -5 to 5 % | `trim` |
+| Reference current error, trimmed, with mismatch | 10 samples at typ, 27 C, 1.2 V | -2.18 | -2.18 | 1.52 | % | -5 to 5 % | `trim_mismatch` |
 | Trimmed reference current drift | -20 and 85 C, 1.08 and 1.32 V | -20.7 | 29.6 | 29.8 | % | none, reported | `drift` |
 | Trim step | each code to the next | 3.50 | 4.83 | 4.83 | % | at most 5 % | `trim_step` |
 | Rz against R/8 | every code | -0.922 | 0.948 | 1.15 | % | -3 to 3 % | `rz_tracking` |
@@ -105,8 +105,8 @@ The figures below are from the extracted layout, run `signoff run signoff/rhiba.
 
 | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
-| Wake-up time, from release to within 1 mV | 0.749 | 1.11 | 1.71 | us | at most 3 us |
-| Start-up time, from the end of the supply ramp to within 1 mV | 0.313 | 0.529 | 0.907 | us | at most 3 us |
+| Wake-up time, from release to within 1 mV | 0.747 | 1.12 | 1.70 | us | at most 3 us |
+| Start-up time, from the end of the supply ramp to within 1 mV | 0.317 | 0.533 | 0.930 | us | at most 3 us |
 | Supply current in power-down | 3.04 | 5.16 | 101 | nA | at most 200 nA |
 | Active power | 148 | 148 | 148 | uW | at most 200 uW |
 | Start-up injector current once the bias runs | 0.00382 | 0.00583 | 0.00724 | nA | at most 20 nA |
@@ -117,7 +117,7 @@ Wake-up at the three corners with the switch open, from out at vss and at vdd, o
 
 ## Step response and stability
 
-The settling time is the time from the input step to the last sample outside 0.1% (100 uV) of the final value. The worst settling time is 165 ns (slow, 10 pF) and the least phase margin is 61.3 deg (fast, 12 pF, input 0.85 V), both on the extracted layout from `signoff run signoff/rhiba.toml`.
+The settling time is the time from the input step to the last sample outside 0.1% (100 uV) of the final value. The worst settling time is 166 ns (slow, 10 pF) and the least phase margin is 61.6 deg (fast, 12 pF, input 0.85 V), both on the extracted layout from `signoff run signoff/rhiba.toml`.
 
 ![Step response](plots/step.png)
 
@@ -143,9 +143,9 @@ The procedure at each corner at 27 C and 1.2 V, on the extracted layout (the cur
 
 | Corner | Code | Test pin (%) | Reference (%) | Untrimmed reference (%) | Part |
 |---|---|---|---|---|---|
-| typ | 8 (1000b) | +0.0483 | +0.116 | +0.116 | accepted |
-| slow | 12 (1100b) | -0.0413 | +0.142 | -12.1 | accepted |
-| fast | 3 (0011b) | -0.390 | -0.446 | +15.4 | accepted |
+| typ | 8 (1000b) | +0.0483 | +0.115 | +0.115 | accepted |
+| slow | 12 (1100b) | -0.0413 | +0.141 | -12.1 | accepted |
+| fast | 3 (0011b) | -0.390 | -0.458 | +15.4 | accepted |
 
 ![Reference current against the code](plots/codes.png)
 
@@ -162,7 +162,7 @@ Supply rejection is the ratio of a small signal on vdd to the one that reaches o
 | Corner | Rejection at 1 Hz (dB) | at 1 kHz (dB) | at 100 kHz (dB) | Input noise at 100 kHz (nV/rtHz) |
 |---|---|---|---|---|
 | typ | 87.3 | 76.3 | 36.7 | 29.3 |
-| slow | 80.5 | 73.6 | 34.5 | 27.9 |
+| slow | 80.6 | 73.6 | 34.5 | 27.9 |
 | fast | 81.0 | 76.7 | 38.8 | 31.6 |
 
 ![Supply rejection](plots/psrr.png)
@@ -179,7 +179,7 @@ The macro is 171 x 203 um (34645 um2), and its three blocks fill 84% of it. layo
 
 rhiba, rendered from build/gds/rhiba.gds with the PDK's layer colours.
 
-`signoff run signoff/rhiba_macro.toml` runs DRC with the PDK's deck, LVS against spice/rhiba.spice, the LEF abstract and one row on the extracted macro, and ended SIGNOFF PASS. The macro's extraction has 1923 fF of wiring capacitance.
+`signoff run signoff/rhiba_macro.toml` runs DRC with the PDK's deck, LVS against spice/rhiba.spice, the LEF abstract and one row on the extracted macro, and ended SIGNOFF PASS. The macro's extraction has 1764 fF of wiring capacitance.
 
 | Row | Worst | Unit | Limit |
 |---|---|---|---|
@@ -193,7 +193,7 @@ Areas, wiring capacitance and each block's own row come from `signoff run signof
 |---|---|---|---|---|---|
 | rhiba_amp | 84.0 x 168 um | 14146 um2 | 493 fF | `gain` 72.8 dB (at least 60 dB) | SIGNOFF PASS |
 | rhiba_bias | 46.4 x 55.5 um | 2573 um2 | 156 fF | `iref` 2.76 uA (2.4 to 7.2 uA) | SIGNOFF PASS |
-| rhiba_trim | 155 x 79.4 um | 12315 um2 | 1075 fF | `r_string` 21.9 kOhm (21.0 to 27.3 kOhm), `rz_tracking` 1.15 % (-3 to 3 %) | SIGNOFF PASS |
+| rhiba_trim | 155 x 79.4 um | 12315 um2 | 920 fF | `r_string` 21.9 kOhm (21.0 to 27.3 kOhm), `rz_tracking` 1.15 % (-3 to 3 %) | SIGNOFF PASS |
 
 The three blocks hold 29035 um2 in all.
 
@@ -215,16 +215,16 @@ The real-number SystemVerilog model describes rhiba at the converter's level: af
 
 | Corner | Load | tau (ns) | Rising slew (V/us) | Falling slew (V/us) | Offset (mV) | Wake-up delay (us) |
 |---|---|---|---|---|---|---|
-| typ | 10 pF | 15.1 | 4.85 | 4.02 | 0.0817 | 0.871 |
-| typ | 12 pF | 17.0 | 4.68 | 3.78 | 0.0817 | 0.885 |
-| slow | 10 pF | 23.1 | 3.18 | 2.71 | 0.0225 | 1.38 |
-| slow | 12 pF | 18.5 | 3.07 | 2.59 | 0.0225 | 1.38 |
-| fast | 10 pF | 14.7 | 7.28 | 5.79 | 0.149 | 0.642 |
-| fast | 12 pF | 17.8 | 7.00 | 5.40 | 0.149 | 0.620 |
-| skew | 10 pF | 14.7 | 6.58 | 5.45 | 0.161 | 0.923 |
-| skew | 12 pF | 19.2 | 6.30 | 5.10 | 0.161 | 0.898 |
+| typ | 10 pF | 15.5 | 4.85 | 4.03 | 0.0817 | 0.866 |
+| typ | 12 pF | 17.5 | 4.68 | 3.79 | 0.0817 | 0.885 |
+| slow | 10 pF | 23.5 | 3.18 | 2.71 | 0.0227 | 1.37 |
+| slow | 12 pF | 19.8 | 3.07 | 2.59 | 0.0227 | 1.37 |
+| fast | 10 pF | 15.7 | 7.29 | 5.82 | 0.149 | 0.652 |
+| fast | 12 pF | 17.5 | 7.01 | 5.42 | 0.149 | 0.639 |
+| skew | 10 pF | 14.5 | 6.59 | 5.47 | 0.161 | 0.931 |
+| skew | 12 pF | 18.9 | 6.31 | 5.12 | 0.161 | 0.908 |
 
-The model's 0.1% settling time is held within 20% of the transistors' by the row `model`. Its worst difference is -11.9 % (fast, 10 pF). The step and wake-up plots above draw the model's response over the transistors'.
+The model's 0.1% settling time is held within 20% of the transistors' by the row `model`. Its worst difference is 11.3 % (skew, 12 pF). The step and wake-up plots above draw the model's response over the transistors'.
 
 ## Summary of results
 
@@ -232,32 +232,32 @@ Each row of signoff/rhiba.toml with its worst figure over the corners, from `sig
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 11.3 uV | typ, 10 pF | extracted |
-| `cycle`, error 400 ns after a step | at most 100 uV | 18.2 uV | slow, 10 pF | extracted |
+| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 0.100 uV | typ, 10 pF | extracted |
+| `cycle`, error 400 ns after a step | at most 100 uV | 1.40 uV | slow, 10 pF | extracted |
 | `gain`, open-loop DC gain | at least 60 dB | 65.6 dB | skew, 10 pF, input 0.85 V | extracted |
-| `pm`, phase margin | at least 55 deg | 61.3 deg | fast, 12 pF, input 0.85 V | extracted |
-| `settle`, settling time to 0.1% | at most 400 ns | 165 ns | slow, 10 pF | extracted |
-| `wake`, wake-up time | at most 3 us | 1.71 us | slow, 10 pF | extracted |
-| `startup`, start-up time | at most 3 us | 0.907 us | slow, 12 pF | extracted |
-| `trim`, reference current error, trimmed | -5 to 5 % | -0.447 % | fast, 12 pF, 27 C, 1.2 V | extracted |
-| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -1.82 % | typ, 27 C, 1.2 V, sample 9 | extracted |
-| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.7 % | slow, 10 pF, 27 C, 1.2 V (least) and skew, 12 pF, 27 C, 1.2 V (greatest) | extracted |
+| `pm`, phase margin | at least 55 deg | 61.6 deg | fast, 12 pF, input 0.85 V | extracted |
+| `settle`, settling time to 0.1% | at most 400 ns | 166 ns | slow, 10 pF | extracted |
+| `wake`, wake-up time | at most 3 us | 1.70 us | slow, 10 pF | extracted |
+| `startup`, start-up time | at most 3 us | 0.930 us | slow, 10 pF | extracted |
+| `trim`, reference current error, trimmed | -5 to 5 % | -0.458 % | fast, 10 pF, 27 C, 1.2 V | extracted |
+| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -2.18 % | typ, 27 C, 1.2 V, sample 9 | extracted |
+| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.7 % | slow, 10 pF, 27 C, 1.2 V (least) and skew, 10 pF, 27 C, 1.2 V (greatest) | extracted |
 | `drift`, trimmed reference current drift | none, reported | -20.7 to +29.8 % | slow, -20 C, 1.08 V (least) and slow, 85 C, 1.32 V (greatest) | extracted |
 | `pd`, supply current in power-down | at most 200 nA | 101 nA | fast, 10 pF | extracted |
 | `power`, active power | at most 200 uW | 148 uW | typ, 10 pF | extracted |
-| `offset`, input offset, sigma | at most 3 mV (stretch) | 1.08 mV | typ, 10 pF, sigma of 30 samples | extracted |
+| `offset`, input offset, sigma | at most 3 mV (stretch) | 0.896 mV | typ, 12 pF, sigma of 30 samples | extracted |
 | `noise`, input noise density | at most 40 nV/rtHz (stretch) | 32.6 nV/rtHz | skew, 10 pF | extracted |
-| `model`, model settling time against the transistors | -20 to 20 % | -11.9 % | fast, 10 pF | model against extracted |
+| `model`, model settling time against the transistors | -20 to 20 % | 11.3 % | skew, 12 pF | model against extracted |
 | `gain_hot`, open-loop DC gain, hot at low supply | at least 60 dB | 65.6 dB | skew, 10 pF, 85 C, input 0.85 V, 1.08 V | extracted |
-| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.282 mV | skew, 12 pF | extracted |
+| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.285 mV | skew, 12 pF | extracted |
 | `wake_live`, output at the input, end of the wake-up run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
-| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.945 mV | fast, 10 pF | extracted |
-| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.945 mV | fast, 10 pF | extracted |
+| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.954 mV | fast, 10 pF | extracted |
+| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.954 mV | fast, 10 pF | extracted |
 | `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `supply_live`, output at the input, active power run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `load`, bench load against 10 pF or 12 pF | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
-| `ron`, sampling switch on-resistance | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V | extracted |
-| `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 479 ns, missed | slow | extracted |
+| `ron`, sampling switch on-resistance | at most 1000 Ohm | 436 Ohm | slow, 10 pF, input 0.75 V | extracted |
+| `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 286 ns | slow | extracted |
 | `trim_step`, trim step | at most 5 % | 4.83 % | typ | extracted |
 | `rz_tracking`, Rz against R/8 | -3 to 3 % | 1.15 % | slow | extracted |
 | `injector`, start-up injector current | at most 20 nA | 0.00724 nA | fast | extracted |
