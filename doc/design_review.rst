@@ -263,7 +263,8 @@ the trim strings. They keep that reading's numbers, so R1 and R2 here are not th
        array. Coupling from comp, out and the Rz nodes to degen and the R string: 1.04 fF in
        rhiba_trim and 1.42 fF in rhiba_hv_trim, the bodies 0 fF by hand and the rest from each
        block's extraction.
-     - row settle_fine on each macro's extraction at every corner: @@SETTLE_FINE@@
+     - row settle_fine on each macro's extraction at every corner: at most 286 ns for rhiba
+       (slow, 479 ns with the first trim block) and 346 ns for rhiba_hv (slow)
      - yes
    * - R2
      - The largest trim step of rhiba_hv, 4.98% at slow on the schematic, reads the same on a

@@ -25,43 +25,45 @@ All figures below come from `signoff run signoff/rhiba.toml` on this release (bu
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 11.3 uV | typ, 10 pF | extracted |
-| `cycle`, error 400 ns after a step | at most 100 uV | 18.2 uV | slow, 10 pF | extracted |
+| `cycle_typ`, error 400 ns after a step, typ corner | at most 100 uV | 0.100 uV | typ, 10 pF | extracted |
+| `cycle`, error 400 ns after a step | at most 100 uV | 1.40 uV | slow, 10 pF | extracted |
 | `gain`, open-loop DC gain | at least 60 dB | 65.6 dB | skew, 10 pF, input 0.85 V | extracted |
-| `pm`, phase margin | at least 55 deg | 61.3 deg | fast, 12 pF, input 0.85 V | extracted |
-| `settle`, settling time to 0.1% | at most 400 ns | 165 ns | slow, 10 pF | extracted |
-| `wake`, wake-up time | at most 3 us | 1.71 us | slow, 10 pF | extracted |
-| `startup`, start-up time | at most 3 us | 0.907 us | slow, 12 pF | extracted |
-| `trim`, reference current error, trimmed | -5 to 5 % | -0.447 % | fast, 12 pF, 27 C, 1.2 V | extracted |
-| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -1.82 % | typ, 27 C, 1.2 V, sample 9 | extracted |
-| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.7 % | slow, 10 pF, 27 C, 1.2 V (least) and skew, 12 pF, 27 C, 1.2 V (greatest) | extracted |
+| `pm`, phase margin | at least 55 deg | 61.6 deg | fast, 12 pF, input 0.85 V | extracted |
+| `settle`, settling time to 0.1% | at most 400 ns | 166 ns | slow, 10 pF | extracted |
+| `wake`, wake-up time | at most 3 us | 1.70 us | slow, 10 pF | extracted |
+| `startup`, start-up time | at most 3 us | 0.930 us | slow, 10 pF | extracted |
+| `trim`, reference current error, trimmed | -5 to 5 % | -0.458 % | fast, 10 pF, 27 C, 1.2 V | extracted |
+| `trim_mismatch`, reference current error, trimmed, with mismatch | -5 to 5 % | -2.18 % | typ, 27 C, 1.2 V, sample 9 | extracted |
+| `untrimmed`, reference current error, untrimmed | none, reported | -12.1 to +15.7 % | slow, 10 pF, 27 C, 1.2 V (least) and skew, 10 pF, 27 C, 1.2 V (greatest) | extracted |
 | `drift`, trimmed reference current drift | none, reported | -20.7 to +29.8 % | slow, -20 C, 1.08 V (least) and slow, 85 C, 1.32 V (greatest) | extracted |
 | `pd`, supply current in power-down | at most 200 nA | 101 nA | fast, 10 pF | extracted |
 | `power`, active power | at most 200 uW | 148 uW | typ, 10 pF | extracted |
-| `offset`, input offset, sigma | at most 3 mV (stretch) | 1.08 mV | typ, 10 pF, sigma of 30 samples | extracted |
+| `offset`, input offset, sigma | at most 3 mV (stretch) | 0.896 mV | typ, 12 pF, sigma of 30 samples | extracted |
 | `noise`, input noise density | at most 40 nV/rtHz (stretch) | 32.6 nV/rtHz | skew, 10 pF | extracted |
-| `model`, model settling time against the transistors | -20 to 20 % | -11.9 % | fast, 10 pF | model against extracted |
+| `model`, model settling time against the transistors | -20 to 20 % | 11.3 % | skew, 12 pF | model against extracted |
 | `gain_hot`, open-loop DC gain, hot at low supply | at least 60 dB | 65.6 dB | skew, 10 pF, 85 C, input 0.85 V, 1.08 V | extracted |
-| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.282 mV | skew, 12 pF | extracted |
+| `cycle_live`, output at the input, end of the duty-cycle run | at most 10 mV | 0.285 mV | skew, 12 pF | extracted |
 | `wake_live`, output at the input, end of the wake-up run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
-| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.945 mV | fast, 10 pF | extracted |
-| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.945 mV | fast, 10 pF | extracted |
+| `cycle_start`, output at its rail at release, duty-cycle run | at most 10 mV | 0.954 mV | fast, 10 pF | extracted |
+| `wake_start`, output at its rail at release, wake-up run | at most 10 mV | 0.954 mV | fast, 10 pF | extracted |
 | `startup_live`, output at the input, end of the supply-ramp run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `supply_live`, output at the input, active power run | at most 10 mV | 0.161 mV | skew, 12 pF | extracted |
 | `load`, bench load against 10 pF or 12 pF | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
-| `ron`, sampling switch on-resistance | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V | extracted |
-| `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 479 ns, missed | slow | extracted |
+| `ron`, sampling switch on-resistance | at most 1000 Ohm | 436 Ohm | slow, 10 pF, input 0.75 V | extracted |
+| `settle_fine`, settling time to 0.01% | at most 400 ns (stretch) | 286 ns | slow | extracted |
 | `trim_step`, trim step | at most 5 % | 4.83 % | typ | extracted |
 | `rz_tracking`, Rz against R/8 | -3 to 3 % | 1.15 % | slow | extracted |
 | `injector`, start-up injector current | at most 20 nA | 0.00724 nA | fast | extracted |
 
-Outside CI, `make crossings` ran the shortest benches on the extracted macro at nine crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V, and sf and fs both hot at 1.08 V and cold at 1.32 V with best-case passives) and at codes 0 and 15 at slow, fast, ss hot at 1.08 V and skew, 206 runs in all. All 396 figures are met. The least margins there are 63.5 dB of gain (skew, code 15, input 0.85 V), 59.0 deg of phase margin (ff cold at 1.32 V, 12 pF), 202 ns of settling (ss hot at 1.08 V, code 0), 1.92 us of wake-up (slow, code 0) and 124 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again on the extracted macro at reltol 1e-6 at typ and slow, and no figure moved by more than 0.5% (doc/tolerance.md).
+Outside CI, `make crossings` ran the shortest benches on the extracted macro at nine crossings of the specification's ranges (ss and ff hot at 1.08 V, ss with best-case and ff with worst-case rppd at 27 C, ff cold at 1.32 V, and sf and fs both hot at 1.08 V and cold at 1.32 V with best-case passives) and at codes 0 and 15 at slow, fast, ss hot at 1.08 V and skew, 206 runs in all, with the trim block as now drawn. All 396 figures are met. The least margins there are 63.5 dB of gain (skew, code 15, input 0.85 V), 59.3 deg of phase margin (ff cold at 1.32 V, 12 pF), 199 ns of settling (ss hot at 1.08 V, code 0), 1.91 us of wake-up (slow, code 0) and 124 nA in power-down (fast, code 15); doc/crossings.md lists every figure. `make tolerance` ran settle, cycle and wake again on the extracted macro at reltol 1e-6 at typ and slow, and no figure moved by more than 0.8% (doc/tolerance.md).
 
 When the benches were made to serve both variants (the sampling switch from vlow, the top level from the variant file), `signoff run signoff/rhiba.toml` was run before and after the change; no figure of rhiba moved by more than 0.6% (pd at skew, 26.7 to 26.5 nA).
 
-The stretch row settle_fine, a row of the project's own that gates nothing, misses at typ and slow (420 ns and 479 ns against 400 ns) and holds at fast and skew. A tail of about 30 uV decays over some 300 ns after the 0.1% crossing, because the step on the Rz string couples into the interleaved R string and moves the bias. rhiba_trim has since been redrawn with its strings kept apart, and the settle bench alone on the macro's extraction at slow then gives at most 288 ns (`signoff sim signoff/rhiba.toml settle --corner slow`, doc/notes/settle-fine-tail.md); the table above is from the run before it.
+The stretch row settle_fine, a row of the project's own, is met at every corner: 286 ns at slow. With the first drawn trim block it missed at typ and slow (420 ns and 479 ns), because the output step on the Rz string reached the interleaved R string through 49 fF and moved the bias, and a tail of about 30 uV decayed over some 300 ns after the 0.1% crossing. rhiba_trim is now drawn with its strings kept apart, 1.04 fF from one to the other (doc/notes/settle-fine-tail.md, doc/notes/trim-string-shield.md). The same change took the duty-cycle error from 18.2 uV to 1.4 uV at slow.
 
-The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration of rhiba in signoff/, and SIGNOFF OPEN on rhiba_hv's (see its section). signoff/pending keeps the row rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead; the row settle_fine with its missed figures; and the variant's model row and its unbuilt layout, model and datasheet.
+The supply-ramp bench once started out at 0.8 V, because ngspice takes a nodeset as the starting value of a uic transient. It now starts every node at 0 V, as it claims, and rhiba's start-up at slow is 0.93 us (doc/notes/bench-startup-nodeset.md).
+
+The constant-gm reference rises with temperature as the mobility falls, which is what the drift row reports. Only SIGNOFF PASS from `signoff` is a sign-off. This release ends SIGNOFF PASS on each configuration of rhiba in signoff/, and SIGNOFF OPEN on rhiba_hv's whole buffer (see its section). signoff/pending keeps the row rules, whose reason starts with 'tool:' because signoff cannot run the rule script in a configuration of kind analog, so `make rules` runs it instead, and the variant's model row with its model and datasheet, which are not built yet.
 
 ## rhiba_hv, the 3.3 V variant
 
@@ -79,45 +81,48 @@ An sg13_hv NMOS needs about 0.6 V of VGS, which leaves no room for a tail under 
 
 The two variants share every bench and the trim procedure. A configuration names its top level through a variant file in [spice] include (benches/top_rhiba.spice or benches/top_rhiba_hv.spice), which sets the parameter hv that each deck's `.if` reads, the nominal current and the Rz ratio, and the command benches take the top level and the nominal current as arguments (`tclsh benches/trim.tcl rhiba_hv 2e-6`). The testbench's sampling switch stays the sg13_lv transmission gate of the converter's domain, driven from the corner's vlow (1.08, 1.2 and 1.32 V) in the variant's lock and from vdd in rhiba's. The wake-up and duty-cycle runs of the variant start from out at vss only, where power-down holds it. The block benches (amp, bias and string) serve both variants through the same variant files. rhiba_hv's whole-buffer decks also start the bias's gate lines pbias and pamp 1.1 V below the supply in every operating point, because at ss, -20 C and code 15 the extracted macro's operating point otherwise fell back to ngspice's transient one with the bias off (doc/notes/hv-crossing-operating-point.md).
 
-All figures below come from `signoff run signoff/rhiba_hv.toml` on the schematics of the three blocks, at typ (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -20 C, worst-case rppd and MIM) and fast (ff, 3.63 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed. The run ends SIGNOFF OPEN, with only the row model open: the variant's real-number model is not fitted yet. Its layout, model and datasheet are listed in signoff/pending. Its planted fault dead_injector ties the start-up injector's gate to vss, and the row wake_live catches it.
+All figures below come from `signoff run signoff/rhiba_hv.toml` on this release, in which every row runs on one extraction of the drawn hv macro (capacitance only, with its three blocks and the wiring between them), at typ (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -20 C, worst-case rppd and MIM) and fast (ff, 3.63 V, 85 C, best-case rppd and MIM), with the sampling switch open and closed. The run ends SIGNOFF OPEN, with only the row model open: the variant's real-number model is not fitted yet, and its model and datasheet are listed in signoff/pending. Its planted fault dead_injector puts the start-up injector's source on its own drain, in the schematic and in the layout alike, and the row wake_live catches it (800 mV).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| `cycle_typ` | at most 100 uV | 6.50 uV | typ, 12 pF |
-| `cycle` | at most 100 uV | 6.50 uV | typ, 12 pF |
-| `gain` | at least 60 dB | 86.7 dB | fast, 10 pF, input 0.75 V |
-| `pm` | at least 55 deg | 61.6 deg | fast, 12 pF, input 0.75 V |
-| `settle` | at most 400 ns | 284 ns | typ, 12 pF |
-| `wake` | at most 3 us | 0.964 us | slow, 12 pF |
-| `startup` | at most 3 us | 0.777 us | slow, 12 pF |
-| `trim` | -5 to 5 % | 1.19 % | slow, 10 pF, 27 C, 3.3 V |
-| `trim_mismatch` | -5 to 5 % | -2.28 % | typ, 27 C, 3.3 V, sample 8 |
-| `untrimmed` | none, reported | -10.9 to 14.4 % | slow, 10 pF, 27 C, 3.3 V (least) and fast, 12 pF, 27 C, 3.3 V (greatest) |
-| `drift` | none, reported | -10.8 to 15.1 % | fast, -20 C, 2.97 V (least) and fast, 85 C, 3.63 V (greatest) |
-| `pd` | at most 200 nA | 39.9 nA | fast, 12 pF |
-| `power` | at most 200 uW | 191 uW | typ, 12 pF |
-| `offset` | at most 3 mV (stretch) | 1.76 mV | typ, 10 pF, sigma of 30 samples |
-| `noise` | at most 40 nV/rtHz (stretch) | 29.2 nV/rtHz | fast, 12 pF |
-| `gain_hot` | at least 60 dB | 86.7 dB | fast, 10 pF, 85 C, input 0.75 V, 2.97 V |
-| `cycle_live` | at most 10 mV | 0.00470 mV | fast, 10 pF |
-| `wake_live` | at most 10 mV | 0.00310 mV | fast, 10 pF |
-| `cycle_start` | at most 10 mV | 0.0114 mV | fast, 12 pF |
-| `wake_start` | at most 10 mV | 0.0106 mV | fast, 12 pF |
-| `startup_live` | at most 10 mV | 0.00310 mV | fast, 10 pF |
-| `supply_live` | at most 10 mV | 0.00310 mV | fast, 10 pF |
-| `load` | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V |
-| `ron` | at most 1000 Ohm | 436 Ohm | slow, 12 pF, input 0.75 V |
-| `settle_fine` | at most 400 ns (stretch) | 354 ns | slow |
-| `trim_step` | at most 5 % | 4.98 % | slow |
-| `rz_tracking` | -3 to 3 % | -0.162 % | fast |
-| `injector` | at most 20 nA | 0.0262 nA | fast |
-| `out_peak` | at most 1.32 V | 0.854 V | fast, 12 pF |
-| `out_peak_cycle` | at most 1.32 V | 0.861 V | fast, 12 pF |
-| `out_peak_startup` | at most 1.32 V | 1.09 V | slow, 12 pF |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| `cycle_typ` | at most 100 uV | 7.1 uV | typ, 12 pF | extracted |
+| `cycle` | at most 100 uV | 7.1 uV | typ, 12 pF | extracted |
+| `gain` | at least 60 dB | 86.7 dB | fast, 10 pF, input 0.75 V | extracted |
+| `pm` | at least 55 deg | 60.6 deg | fast, 12 pF, input 0.75 V | extracted |
+| `settle` | at most 400 ns | 284 ns | typ, 12 pF | extracted |
+| `wake` | at most 3 us | 1.14 us | slow, 12 pF | extracted |
+| `startup` | at most 3 us | 0.899 us | slow, 12 pF | extracted |
+| `trim` | -5 to 5 % | 1.25 % | slow, 12 pF, 27 C, 3.3 V | extracted |
+| `trim_mismatch` | -5 to 5 % | 4.56 % | typ, 27 C, 3.3 V, sample 5 | extracted |
+| `untrimmed` | none, reported | -10.9 to 14.5 % | slow, 10 pF, 27 C, 3.3 V (least) and fast, 12 pF, 27 C, 3.3 V (greatest) | extracted |
+| `drift` | none, reported | -10.8 to 15.2 % | fast, -20 C, 2.97 V (least) and fast, 85 C, 3.63 V (greatest) | extracted |
+| `pd` | at most 200 nA | 39.3 nA | fast, 10 pF | extracted |
+| `power` | at most 200 uW | 191 uW | typ, 10 pF | extracted |
+| `offset` | at most 3 mV (stretch) | 1.44 mV | typ, 12 pF, sigma of 30 samples | extracted |
+| `noise` | at most 40 nV/rtHz (stretch) | 29.1 nV/rtHz | fast, 12 pF | extracted |
+| `model` | -20 to 20 % | not built | | |
+| `gain_hot` | at least 60 dB | 86.7 dB | fast, 10 pF, 85 C, input 0.75 V, 2.97 V | extracted |
+| `cycle_live` | at most 10 mV | 0.0043 mV | fast, 10 pF | extracted |
+| `wake_live` | at most 10 mV | 0.0029 mV | fast, 10 pF | extracted |
+| `cycle_start` | at most 10 mV | 0.0099 mV | fast, 12 pF | extracted |
+| `wake_start` | at most 10 mV | 0.0092 mV | fast, 12 pF | extracted |
+| `startup_live` | at most 10 mV | 0.0027 mV | fast, 10 pF | extracted |
+| `supply_live` | at most 10 mV | 0.0029 mV | fast, 10 pF | extracted |
+| `load` | -1 to 1 % | 0.689 % | fast, 12 pF, input 0.75 V | extracted |
+| `ron` | at most 1000 Ohm | 436 Ohm | slow, 10 pF, input 0.75 V | extracted |
+| `settle_fine` | at most 400 ns (stretch) | 346 ns | slow | extracted |
+| `trim_step` | at most 5 % | 4.98 %, and 4.95 % with the drawn switch wiring | slow | extracted; with wiring, schematic with the summed wiring by hand |
+| `rz_tracking` | -3 to 3 % | -0.163 %, and 1.00 % with the drawn switch wiring | fast; with wiring, slow at 1111b | extracted; with wiring, schematic with the summed wiring by hand |
+| `injector` | at most 20 nA | 0.0262 nA | fast | extracted |
+| `out_peak` | at most 1.32 V | 0.859 V | fast, 12 pF | extracted |
+| `out_peak_cycle` | at most 1.32 V | 0.861 V | fast, 12 pF | extracted |
+| `out_peak_startup` | at most 1.32 V | 1.10 V | slow, 12 pF | extracted |
 
-doc/notes/hv-against-plan.md compares these figures with the plan's hand estimates.
+The extraction has no resistance, so trim_step and rz_tracking read the schematic's strings. The wiring between each string switch and the nodes it shorts was summed from the drawn block (5 to 12 Ohm for the R switches at slow) and put in series with the switches in a copy of the schematic, which was run by hand on the strings bench: the largest step is 4.95% at slow (1110b to 1111b), and the worst Rz tracking 1.00% (doc/notes/hv-trim-wiring.md).
 
-Outside CI, `make crossings_hv` ran the variant's shortest benches on its schematics at seven crossings (ss at 85 C and 2.97 V with worst-case passives; ff at 85 C and 2.97 V, sf and fs at 85 C and 2.97 V and at -20 C and 3.63 V, and ff at -20 C and 3.63 V, each with best-case passives), the trim at ss with best-case and ff with worst-case passives at 27 C, and codes 0 and 15 at slow, fast and ss hot at 2.97 V, 158 runs in all. All 264 figures are met (doc/crossings_hv.md). The least margins there are 59.6 deg of phase margin (fast, code 15, 12 pF), 86.4 dB of gain (fast, code 15), 338 ns of settling (ss hot at 2.97 V, code 0, 12 pF), 1.14 us of wake-up (slow, code 0) and 46 nA in power-down (ff cold at 3.63 V). The active power, limited at typ only, reaches 227 uW at sf, 85 C and 2.97 V. The first cut missed the settle row there by up to 877 ns, because the amplifier's 26 PMOS units hung on the beta multiplier's own diode node and slowed its start; the amplifier now mirrors a line of its own (doc/notes/hv-settle-hot.md).
+doc/notes/hv-against-plan.md compares the schematic's figures with the plan's hand estimates.
+
+Outside CI, `make crossings_hv` ran the variant's shortest benches on its extracted macro at seven crossings (ss at 85 C and 2.97 V with worst-case passives; ff at 85 C and 2.97 V, sf and fs at 85 C and 2.97 V and at -20 C and 3.63 V, and ff at -20 C and 3.63 V, each with best-case passives), the trim at ss with best-case and ff with worst-case passives at 27 C, and codes 0 and 15 at slow, fast and ss hot at 2.97 V. All 264 figures are met (doc/crossings_hv.md). The least margins there are 58.5 deg of phase margin (fast, code 15, 12 pF), 86.4 dB of gain (fast, code 15), 331 ns of settling (ss hot at 2.97 V, code 0, 12 pF), 1.33 us of wake-up (slow, code 0) and 46 nA in power-down (ff cold at 3.63 V). The active power, limited at typ only, reaches 227 uW at sf, 85 C and 2.97 V. The first run on the extracted macro missed wake-up and start-up at slow with code 15, because the operating point that gives the benches their final value fell back to ngspice's transient one with the bias off; the decks now start the bias's gate lines near their live level (doc/notes/hv-crossing-operating-point.md). On the schematics the first cut missed the settle row at ss, 85 C and 2.97 V by up to 877 ns, because the amplifier's 26 PMOS units hung on the beta multiplier's own diode node; the amplifier now mirrors a line of its own (doc/notes/hv-settle-hot.md).
 
 ## Layout
 
@@ -153,7 +158,7 @@ Each block is drawn by a Magic Tcl script in layout/ that places the kit's devic
 | rhiba_bias | 2573 um2 | 156 fF | test-pin current at code 1000b, 2.4 to 7.2 uA | 2.76 uA, slow |
 | rhiba_trim | 12315 um2 | 920 fF | R string at code 1000b, 21.0 to 27.3 kOhm | 21.9 kOhm, fast |
 
-Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block and on the macro, with no marker on any of the four.
+Areas and rows come from `signoff run signoff/CELL.toml` on each block (DRC with the kit's deck, LVS against spice/CELL.spice, then the row), and the wiring capacitance from `make pex`. Each of the three ends SIGNOFF PASS. rules/rhiba.drc measures two rules that the kit's deck leaves out: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. `make rules` runs it on each block and on each macro, with no marker on any of them.
 
 ### rhiba_hv
 
@@ -175,17 +180,17 @@ The hv macro is 219.0 x 167.0 um (36573 um2), and its three blocks fill 67% of i
 | trim1 | input | signal | Metal3 | bottom edge, x = 210.9 um | 0.3 um |
 | trim0 | input | signal | Metal3 | bottom edge, x = 211.7 um | 0.3 um |
 
-`signoff run signoff/rhiba_hv_macro.toml` runs DRC, LVS against spice/rhiba_hv.spice (with its seven antenna diodes), the LEF check and the gain row on the extracted macro, and ends SIGNOFF PASS (@@HVMACRO@@). doc/notes/hv-macro-layout.md records its first DRC run.
+`signoff run signoff/rhiba_hv_macro.toml` runs DRC, LVS against spice/rhiba_hv.spice (with its seven antenna diodes), the LEF check and the gain row on the extracted macro, and ends SIGNOFF PASS (the gain row 86.7 dB at fast with input 0.75 V; 245 devices match). doc/notes/hv-macro-layout.md records its first DRC run.
 
 The hv blocks follow the plan's drawing. The PMOS pair is a common-centroid quad with a dummy at each end in an n-well of its own tied to tail, 2.4 um from the vdd well of M5 and M7 with a substrate tie between them. M3/M4 are interdigitated with dummies, M6 and M7 are rows of 21 units with a dummy at each end, and the Miller capacitor is a row of four cap_cmim units with comp on the Metal5 plate. The preset stack is a column in a vdd well of its own, and the replica M8 ends the M6 row. The bias block has MA in common centroid with the four MB units and their self-cascode halves on the same columns. The trim block has the shield of rhiba_trim, with 1.42 fF from the Rz string to the R string, and each R switch sits under its upper string node, reached through via arrays (doc/notes/hv-trim-wiring.md). Its planted fault hv_pair_well_on_vdd, in signoff/rhiba_hv_amp.toml, draws the pair's well down into the vdd well, so the pair's bulk is tied to vdd, and LVS catches it. The bias block's fault test_copy_on_pbias wires the test copy's drain to pbias, and LVS catches it too.
 
 | Block | Area | Wiring capacitance | Own row on the extracted block | Worst |
 |---|---|---|---|---|
-| rhiba_hv_amp | 9044 um2 | @@AMPW@@ | open-loop gain with 10 pF and Rz on out, pbias from two diode units at 4 uA, at least 60 dB | @@AMPROW@@ |
-| rhiba_hv_bias | 3957 um2 | @@BIASW@@ | test-pin current at code 1000b, 1.35 to 3.1 uA | @@BIASROW@@ |
-| rhiba_hv_trim | 11612 um2 | @@TRIMW@@ | R string at code 1000b, 33.6 to 43.5 kOhm; Rz against R/4, -3 to 3 % | @@TRIMROW@@ |
+| rhiba_hv_amp | 9044 um2 | 347 fF | open-loop gain with 10 pF and Rz on out, pbias from two diode units at 4 uA, at least 60 dB | 87.2 dB, fast, vcm 0.75 V |
+| rhiba_hv_bias | 3957 um2 | 239 fF | test-pin current at code 1000b, 1.35 to 3.1 uA | 1.56 uA, slow |
+| rhiba_hv_trim | 11612 um2 | 1014 fF | R string at code 1000b, 33.6 to 43.5 kOhm; Rz against R/4, -3 to 3 % | 35.0 kOhm, fast; -0.16 %, fast |
 
-`make rules` finds no marker on the hv blocks or the hv macro either.
+Areas, rows and wiring capacitance come from the same runs and `make pex` as rhiba's. Each of the three ends SIGNOFF PASS.
 
 ## Model
 

@@ -96,7 +96,7 @@ Limit: at most 400 ns
 | Where | Value | Status | Netlist |
 |---|---|---|---|
 | ss_hot_low sampling=0 | 258.597 | met | configured |
-| ss_hot_low sampling=0 | 198.42 | met | configured |
+| ss_hot_low sampling=0 | 198.419 | met | configured |
 | ss_hot_low sampling=1 | 270.273 | met | configured |
 | ss_hot_low sampling=1 | 269.909 | met | configured |
 | ff_hot_low sampling=0 | 222.217 | met | configured |
@@ -324,12 +324,12 @@ Limit: at most 400 ns
 | fast code=15 sampling=1 | 207.835 | met | configured |
 | ss_hot_low code=0 sampling=0 | 308.014 | met | configured |
 | ss_hot_low code=0 sampling=0 | 257.652 | met | configured |
-| ss_hot_low code=0 sampling=1 | 331.216 | met | configured |
-| ss_hot_low code=0 sampling=1 | 326.875 | met | configured |
+| ss_hot_low code=0 sampling=1 | 331.219 | met | configured |
+| ss_hot_low code=0 sampling=1 | 326.884 | met | configured |
 | ss_hot_low code=15 sampling=0 | 224.151 | met | configured |
 | ss_hot_low code=15 sampling=0 | 216.689 | met | configured |
-| ss_hot_low code=15 sampling=1 | 282.06 | met | configured |
-| ss_hot_low code=15 sampling=1 | 226.577 | met | configured |
+| ss_hot_low code=15 sampling=1 | 282.057 | met | configured |
+| ss_hot_low code=15 sampling=1 | 226.573 | met | configured |
 
 ## wake_codes
 
