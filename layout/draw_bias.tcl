@@ -86,3 +86,10 @@ proc join_gates {name} {
 proc dummy {name side ring} {
     strap $name [expr {$side eq "top"}] $ring
 }
+
+# the substrate ring's top side at y and its two columns up from the bottom edge
+proc tie_ring {width y} {
+    ptap 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+    ptap 0 0 0.6 [expr {$y + 0.3}]
+    ptap [expr {$width - 0.6}] 0 $width [expr {$y + 0.3}]
+}

@@ -212,3 +212,16 @@ proc centred {type name x y args} {
     move n [expr {$y - ($y0 + $y1) / 2.0}]
     select clear
 }
+
+# the code inputs tapped off their trunks at x_tap, the trunks and risers drawn, and the pins
+# labelled at x_pin
+proc code_pins {x_tap x_pin half} {
+    global track
+    foreach bit {3 2 1 0} {
+        tap code trim$bit $x_tap
+    }
+    trunks
+    foreach bit {3 2 1 0} {
+        pin trim$bit m2 $x_pin $track(code,trim$bit) $half
+    }
+}

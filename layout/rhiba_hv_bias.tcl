@@ -77,9 +77,7 @@ channel chan_a $cursor {gate_n}
 
 # substrate ring, top side, and the two columns
 set y_ptap_top [expr {$cursor + 0.7}]
-ptap 0 [expr {$y_ptap_top - 0.3}] $width [expr {$y_ptap_top + 0.3}]
-ptap 0 0 0.6 [expr {$y_ptap_top + 0.3}]
-ptap [expr {$width - 0.6}] 0 $width [expr {$y_ptap_top + 0.3}]
+tie_ring $width $y_ptap_top
 
 # n-well with its own tap ring
 set y_well [expr {$y_ptap_top + 1.5}]

@@ -277,13 +277,7 @@ foreach {name bit} {
     lassign $dev($name) x0 y0 x1 y1
     gate_down $name code bit$bit [expr {($x0 + $x1) / 2.0}]
 }
-foreach bit {3 2 1 0} {
-    tap code trim$bit -1.9
-}
-trunks
-foreach bit {3 2 1 0} {
-    pin trim$bit m2 -1.6 $track(code,trim$bit) 0.15
-}
+code_pins -1.9 -1.6 0.15
 
 finish rhiba_hv_trim
 quit -noprompt

@@ -268,13 +268,7 @@ foreach {name net} {
     lassign $dev($name) x0 y0 x1 y1
     gate_down $name code $net [expr {($x0 + $x1) / 2.0}]
 }
-foreach bit {3 2 1 0} {
-    tap code trim$bit -8.75
-}
-trunks
-foreach bit {3 2 1 0} {
-    pin trim$bit m2 -8.5 $track(code,trim$bit) 0.2
-}
+code_pins -8.75 -8.5 0.2
 
 finish rhiba_trim
 quit -noprompt
